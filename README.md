@@ -1,0 +1,36 @@
+# fumsizer
+
+fumsizer sizes a dual-input switched-capacitor harvester, with a solar port and a piezo port, from the slow-switching-limit equations of the pseudo-static model, writes its views, and proves its own numbers with ngspice on SKY130. Its proof block, `harvester`, is drawn in Magic, checked for DRC and LVS, extracted and simulated again at every corner and mismatch sample of the locked specification.
+
+## 1 Set-up
+
+A machine of the project's kind carries the EDA tools (xschem, Magic, Netgen, KLayout, ngspice) and the SKY130 PDK under `$PDK_ROOT`. Two commands set up a fresh clone and run it. The first runs the main job, which for now is the sign-off of what is built. The second runs the tests, and is the command that `.ci/run` calls.
+
+| Purpose | Command |
+|---|---|
+| Main job | `python3 -m pip install -e ".[test]" && make signoff` |
+| Tests | `python3 -m pip install -e ".[test]" && make test` |
+
+`make test` runs pytest, builds every view from source with `make views`, and runs `make signoff`.
+
+## 2 Sign-off
+
+The project needs the command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/harvester.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of rows, cells, views and faults that are not yet built or met.
+
+The locked specification is `signoff/harvester.limits.toml`, an unchanged copy of the locked file of the project. It is copied with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares the copy with the lock.
+
+## 3 Layout of the repository
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| `fumsizer/` | The Python package; `fumsizer/measure/` holds the measurements that benches call |
+| `cells/NAME/` | Each cell's xschem schematic, Magic layout script and device parameter file |
+| `magic/` | Painting procedures shared by the layout scripts |
+| `benches/` | ngspice testbench decks that signoff runs on the extracted netlists |
+| `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest tests, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | Design review table and measured cost |
+
+Built files go to `build/` and are never committed.
