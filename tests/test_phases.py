@@ -24,7 +24,9 @@ TOL_NS = 0.005    # 5 ps
 T0 = 2e-6         # first PH1 rise, as after start-up periods
 
 
-# -- synthetic piecewise-linear clock ---------------------------------------
+# ----------------------------------------------------------------------------
+# Synthetic piecewise-linear clock
+# ----------------------------------------------------------------------------
 
 def clock(n=5, g12=1.2, g21=2.5, periods=None, shift=None, skip_ph2=(),
           start=None, stop=None):
@@ -110,7 +112,9 @@ def near(a, b):
     return abs(a - b) <= TOL_NS
 
 
-# -- the generator itself ---------------------------------------------------
+# ----------------------------------------------------------------------------
+# The generator itself
+# ----------------------------------------------------------------------------
 
 def test_clock_complements_and_levels():
     t, ph1, ph1b, ph2, ph2b = clock()
@@ -120,7 +124,9 @@ def test_clock_complements_and_levels():
     assert ph2.min() == pytest.approx(0) and ph2.max() == pytest.approx(VDD)
 
 
-# -- the figure -------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# The figure
+# ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("g12, g21", [(1.2, 2.5), (2.5, 1.2)])
 def test_gaps_on_their_sides(g12, g21):
@@ -194,7 +200,9 @@ def test_phases_figures_are_a_dataclass():
     assert isinstance(f.cycles, int)
 
 
-# -- the module's own limits ------------------------------------------------
+# ----------------------------------------------------------------------------
+# The module's own limits
+# ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("need", [3, 5])
 def test_cycles_limit(need):
@@ -238,7 +246,9 @@ def test_no_crossing_at_vdd_half_is_an_error():
         measure(*clock(), vdd=4.0)
 
 
-# -- the command ------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# The command
+# ----------------------------------------------------------------------------
 
 def test_command_prints_figures(tmp_path):
     rc, out, err = run(write(tmp_path / "phases.txt", clock(g12=2.5, g21=1.2)), "--vdd", "1.8")
@@ -300,7 +310,9 @@ def test_bad_vdd(vdd, reason):
     assert len(lines) == 1 and str(path) in lines[0] and reason in lines[0]
 
 
-# -- ngspice ----------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# Ngspice
+# ----------------------------------------------------------------------------
 
 def test_reader_on_saved_ngspice_file():
     path = CASES / "phases_pwl_expected.txt"

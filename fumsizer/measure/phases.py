@@ -1,20 +1,12 @@
 # ----------------------------------------------------------------------------
 # phases.py    Non-overlap of the two-phase clock of phase_gen
 # ----------------------------------------------------------------------------
-"""Measure the non-overlap of phase_gen's two-phase clock.
-
-The bench writes ``time v(ph1) v(ph1b) v(ph2) v(ph2b)`` with ngspice's
-``wrdata``.  Crossings are taken at VDD/2 by linear interpolation.
+"""Non-overlap of the two-phase clock, from the waveforms that a bench writes.
 
 A phase turns off at the later of its true net falling and its complement
-rising (the last of its switches to open), and turns on at the earlier of its
-true net rising and its complement falling (the first to close).  The gap of
-a transition is the time from one phase turning off to the other turning on,
-paired by nearest time, so that an overlap gives a negative gap.
-
-Usage::
-
-    python3 -m fumsizer.measure.phases phases.txt --vdd 1.8
+rising, the last of its switches to open, and turns on at the earlier of its
+true net rising and its complement falling. Events pair by nearest time, so
+an overlap gives a negative gap rather than a pairing with the next cycle.
 """
 
 from dataclasses import asdict, dataclass
@@ -40,7 +32,9 @@ class Phases:
     cycles: int
 
 
-# -- reading -----------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
 
 def read_phases(path):
     """Read a wrdata file; return (time, ph1, ph1b, ph2, ph2b) as arrays."""
@@ -80,7 +74,9 @@ def read_phases(path):
     return tuple(data[:, header.index(name)] for name in COLUMNS)
 
 
-# -- measuring ---------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# Measuring
+# ----------------------------------------------------------------------------
 
 def crossings(t, v, level, rising):
     """Times at which v crosses level (upward if rising), interpolated."""
@@ -182,7 +178,9 @@ def measure(time, ph1, ph1b, ph2, ph2b, vdd, min_cycles=3, max_spread=0.01):
                   t_nov_21_ns=t21 * 1e9, period_ns=period * 1e9, cycles=cycles)
 
 
-# -- command -----------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
 
 def _vdd(text):
     if text is None:

@@ -1,0 +1,176 @@
+..
+   ----------------------------------------------------------------------------
+   phase_gen.rst    Datasheet of the two-phase generator
+   ----------------------------------------------------------------------------
+
+=========================================
+phase_gen, non-overlapping two-phase clock
+=========================================
+
+1 Design
+========
+
+phase_gen turns the oscillator clock CLK into the two non-overlapping phases
+of the charge pumps, each with its complement. Two cross-coupled NOR gates
+form the loop. The NOR of path A takes CLKB, PH2 and ENB and drives PH1. The
+NOR of path B takes CLK, PH1 and ENB and drives PH2. Each path holds one delay
+stage between its NOR and its drivers, and the feedback to the other NOR is
+taken from the last driver output, so that a phase turns on only after the
+other phase has turned off at the driver outputs.
+
+The delay stage is an inverter, a res_xhigh_po_0p35 resistor of two 15 um
+segments in series, and a receiver inverter of 1 um long devices whose gate
+capacitance sets the time constant with the resistor. The resistor gives
+several nanoseconds of delay with little switched capacitance, which a
+current-starved inverter of this size does not, because the channel charge of
+its long starving device is shared onto the switching node. The negative
+temperature coefficient of the resistor partly offsets the slower devices at
+ss_cold, so the spread of the delay over corners is about 2 to 1.
+
+Every PMOS has VDD across it when off and is 0.25 um long or more, which
+holds its leakage at 85 C to a few picoamperes per micrometre.
+
+2 Ports
+=======
+
+The ports are listed below in the order of the schematic and the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - Clock from the ring oscillator; PH1 follows its high half
+   * - EN
+     - input
+     - Enable; low holds PH1 and PH2 low, so every switch is open
+   * - PH1, PH1B
+     - output
+     - Phase 1 and its complement
+   * - PH2, PH2B
+     - output
+     - Phase 2 and its complement
+   * - VDD, VSS
+     - supply
+     - Controller supply and ground
+
+3 Devices
+=========
+
+The sizes below are those of ``cells/phase_gen/phase_gen.params.tcl``, which
+both the schematic and the layout script read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - NMOS W/L (um)
+     - PMOS W/L (um)
+   * - Input inverters (CLK, EN)
+     - 0.42 / 0.15
+     - 0.84 / 0.25
+   * - NOR, three inputs
+     - 0.42 / 0.15, three in parallel
+     - 0.84 / 0.25, three in series
+   * - Delay inverter
+     - 0.42 / 0.15
+     - 0.84 / 0.25
+   * - Receiver
+     - 0.42 / 1.0
+     - 0.42 / 1.0
+   * - Drivers, two in each path
+     - 0.42 / 0.15
+     - 0.84 / 0.25
+
+Each path also holds two res_xhigh_po_0p35 segments of 15 um, about 86 kOhm
+each at 27 C.
+
+4 Operation
+===========
+
+While EN is high, PH1 is high during the high half of CLK and PH2 during the
+low half, with a gap between them. Non-overlap is the least, over both
+transitions and every measured cycle, of the time from one phase turning off
+to the other turning on. A phase turns off at the later of its true net
+falling through VDD/2 and its complement rising through VDD/2, and turns on
+at the earlier of its true net rising and its complement falling.
+``fumsizer.measure.phases`` computes it from the waveforms that the phases
+testbench writes.
+
+While EN is low, ENB holds both NOR outputs low, so PH1 and PH2 stay low and
+PH1B and PH2B stay high whatever CLK does.
+
+5 Results
+=========
+
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean
+clone of commit df56108, on the extracted layout. The phases testbench drives
+CLK at 1 MHz, loads each of the four phase nets with 20 fF, skips three clock
+periods after EN rises and measures six. Non-overlap is given over 30
+mismatch samples at each corner, and energy at the corner without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_nov, least of 30 (ns)
+     - t_nov, greatest of 30 (ns)
+     - Energy per cycle (fJ)
+     - Switched capacitance beyond the load (fF)
+   * - tt
+     - 4.30
+     - 4.65
+     - 522
+     - 81
+   * - ss_cold
+     - 6.81
+     - 7.22
+     - 414
+     - 82
+   * - ff_hot
+     - 3.14
+     - 3.41
+     - 689
+     - 101
+
+The locked row t_nov of at least 1 ns is met at every corner and sample. The
+target of 2 to 4 ns at ff_hot is met. The project's stretch row holds the
+switched capacitance to the 20 fF line of the quiescent budget and is missed
+by a factor of five. That figure counts the phase drivers and 44 fF of
+extracted wiring, while the budget books the drivers and the phase spine in
+lines of their own. It stays on the pending list.
+
+6 Planted fault
+===============
+
+The fault ``nov_bypass`` feeds each driver chain from its NOR output in
+schematic and layout, so only the loop sets the gap. In the same run it gave
+the figures below, and spec:t_nov failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_nov, least of 30 (ns)
+     - t_nov, greatest of 30 (ns)
+   * - tt
+     - 0.81
+     - 0.94
+   * - ss_cold
+     - 1.44
+     - 1.69
+   * - ff_hot
+     - 0.57
+     - 0.65
+
+7 Layout
+========
+
+The layout is drawn by ``cells/phase_gen/phase_gen.layout.tcl`` in one row,
+with the NMOS devices over the VSS rail, the PMOS devices under the VDD rail,
+gate contacts and five metal2 tracks between them, and the four resistor
+segments below the VSS rail. Its area is 280.1 um2. It is clean in the
+KLayout deck and in Magic's full rules, and matches its schematic in LVS.

@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# test_cells.py    PMOS lengths of the drawn cells
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from fumsizer.cells import CellError, device_lengths, read_parameters, short_pmos, shortest_pmos
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+PHASE_GEN = ROOT / "cells" / "phase_gen" / "phase_gen.sch"
+
+
+def lengths(parameters, schematic=PHASE_GEN):
+    return device_lengths(schematic, read_parameters(parameters))
+
+
+# ----------------------------------------------------------------------------
+# The drawn cell
+# ----------------------------------------------------------------------------
+
+def test_phase_gen_pmos_at_least_quarter_micron():
+    devices = lengths(ROOT / "cells" / "phase_gen" / "phase_gen.params.tcl")
+    assert len(devices) == 32
+    assert short_pmos(devices) == []
+
+
+# ----------------------------------------------------------------------------
+# Either side of the limit
+# ----------------------------------------------------------------------------
+
+def test_just_under_the_limit_is_found():
+    found = short_pmos(lengths(CASES / "cells_short.params.tcl"))
+    assert found and all(length == pytest.approx(0.245) for _, length in found)
+    assert {name for name, _ in found} >= {"MP0", "MP1", "MP7", "MP8"}
+
+
+def test_at_the_limit_passes():
+    assert short_pmos(lengths(CASES / "cells_exact.params.tcl")) == []
+
+
+# ----------------------------------------------------------------------------
+# Least length, unequal values in both orders
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("schematic, name", [("cells_two_pmos.sch", "MPB"), ("cells_two_pmos_swapped.sch", "MPA")])
+def test_shortest_pmos_in_both_orders(schematic, name):
+    devices = device_lengths(CASES / schematic, {})
+    assert shortest_pmos(devices) == (name, pytest.approx(0.30))
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["cells_garbled.params.tcl", "cells_not_number.params.tcl", "no_such_file.params.tcl"])
+def test_bad_parameter_file_fails(case):
+    with pytest.raises(CellError):
+        read_parameters(CASES / case)
+
+
+def test_parameter_missing_from_file_fails():
+    with pytest.raises(CellError, match="does not set"):
+        device_lengths(PHASE_GEN, {})
+
+
+def test_schematic_without_transistors_fails():
+    with pytest.raises(CellError, match="no kit transistor"):
+        device_lengths(CASES / "cells_garbled.params.tcl", {})
