@@ -2,18 +2,31 @@
 # Makefile    Views, sign-off and tests of fumsizer
 # ----------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; the machine's environment names the folder of the PDKs)
+endif
 PYTHON   ?= python3
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS    := phase_gen
+
+# Crossing conditions of signoff/crossings.toml, run outside CI
+CROSSING_CORNERS := ss_hot_low ff_cold_high ff_hot_low sf_typical fs_typical \
+                    ss_cold_passives_low ff_hot_passives_high tt_passives_high tt_passives_low
+empty     :=
+space     := $(empty) $(empty)
+comma     := ,
+CROSSINGS := $(subst $(space),$(comma),$(strip $(CROSSING_CORNERS)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: views signoff test clean
+.PHONY: views signoff test crossings clean
 .SECONDEXPANSION:
 
 # ----------------------------------------------------------------------------
@@ -42,6 +55,12 @@ build/gds/%.gds: cells/$$*/$$*.layout.tcl cells/$$*/$$*.params.tcl magic/draw.tc
 
 signoff: views
 	signoff run signoff/harvester.toml
+
+# The shortest bench of each cell, once at each crossing
+crossings: views
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS) --samples 0 \
+	    | tee build/crossings/phases.txt
 
 test:
 	$(PYTHON) -m pytest -q

@@ -10,9 +10,9 @@ Design review of the harvester
 1 Findings of the plan's review
 ===============================
 
-The plan of the harvester was reviewed before any cell was drawn. The table
-below gives each finding with its failing case, its severity, the fix that
-the plan took, and the test or run that covers it. A finding whose part is
+The table below gives each finding of the design review of the harvester
+plan, with its failing case, its severity, the fix that the plan took, and
+the test or run that covers it. A finding whose part is
 not built yet names its row on ``signoff/pending``.
 
 .. list-table::

@@ -143,7 +143,73 @@ by a factor of five. That figure counts the phase drivers and 44 fF of
 extracted wiring, while the budget books the drivers and the phase spine in
 lines of their own. It stays on the pending list.
 
-6 Planted fault
+The margin of 2.1 ns over the 1 ns limit at ff_hot is what the multiplexers,
+switch drivers and bootstrap cells of the switch matrix may take before the
+switch gates. Non-overlap at the switch gates is measured once those cells
+exist.
+
+The same testbench on the schematic netlist, which carries no wiring and no
+junction areas, gives 34 fF at tt and 45 fF at ff_hot (``signoff sim
+--schematic`` on the same sources, without mismatch). The layout therefore
+adds 47 fF at tt and 56 fF at ff_hot in wiring and junctions, and the gates
+and crowbar current of the devices account for the rest. The receiver gates
+that load the delay resistors are the largest single part, about 7.5 fF in
+each path by their area. Trading that capacitance for more resistance widens
+the cell for a few femtofarads, so the miss is a question for the budget
+rather than for this cell's sizes.
+
+6 Crossing conditions
+=====================
+
+The phases testbench ran once at each crossing condition without mismatch,
+with ``make crossings`` on commit df56108 sources. Every crossing meets the
+1 ns limit, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, VDD, temperature, passives
+     - t_nov (ns)
+     - Switched capacitance (fF)
+   * - ss_hot_low
+     - ss, 1.60 V, 85 C, typical
+     - 5.61
+     - 82
+   * - ff_cold_high
+     - ff, 1.95 V, -40 C, typical
+     - 3.99
+     - 78
+   * - ff_hot_low
+     - ff, 1.60 V, 85 C, typical
+     - 4.54
+     - 83
+   * - sf_typical
+     - sf, 1.80 V, 27 C, typical
+     - 4.73
+     - 78
+   * - fs_typical
+     - fs, 1.80 V, 27 C, typical
+     - 4.29
+     - 78
+   * - ss_cold_passives_low
+     - ss, 1.60 V, -40 C, low
+     - 5.83
+     - 78
+   * - ff_hot_passives_high
+     - ff, 1.95 V, 85 C, high
+     - 3.91
+     - 103
+   * - tt_passives_high
+     - tt, 1.80 V, 27 C, high
+     - 5.00
+     - 84
+   * - tt_passives_low
+     - tt, 1.80 V, 27 C, low
+     - 4.15
+     - 78
+
+7 Planted fault
 ===============
 
 The fault ``nov_bypass`` feeds each driver chain from its NOR output in
@@ -166,7 +232,7 @@ the figures below, and spec:t_nov failed.
      - 0.57
      - 0.65
 
-7 Layout
+8 Layout
 ========
 
 The layout is drawn by ``cells/phase_gen/phase_gen.layout.tcl`` in one row,

@@ -11,7 +11,7 @@ A machine of the project's kind carries the EDA tools (xschem, Magic, Netgen, KL
 | Main job | `python3 -m pip install -e ".[test]" && make signoff` |
 | Tests | `python3 -m pip install -e ".[test]" && make test` |
 
-`make test` runs pytest, builds every view from source with `make views`, and runs `make signoff`.
+`make test` runs pytest, builds every view from source with `make views`, and runs `make signoff`. `make crossings` runs the shortest bench of each cell once at the crossing conditions of `signoff/crossings.toml`, outside CI.
 
 ## 2 Sign-off
 
