@@ -7,6 +7,8 @@
 
 .param period = 1u
 .param cload  = 20f
+.param skip   = 3u
+.param cycles = 6
 
 * ----------------------------------------------------------------------------
 * Supplies and stimulus
@@ -31,20 +33,24 @@ Cph2b PH2B VSS {cload}
 * Analysis
 * ----------------------------------------------------------------------------
 
+.csparam load_each  = {cload}
+.csparam skip_time  = {skip}
+.csparam end_time   = {skip + cycles * period}
+.csparam cycles_run = {cycles}
+
 * The analysis runs from the control section alone, since ngspice in batch
-* mode would run a .tran card a second time. Its times repeat the parameters
-* above: 3 us skipped, then 6 whole periods.
+* mode would run a .tran card a second time.
 .control
-tran 10p 9u 3u 0.5n
+tran 10p $&end_time $&skip_time 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata phases.txt v(ph1) v(ph1b) v(ph2) v(ph2b)
 
-* Energy over whole cycles, and the part beyond charging the four 20 fF loads
-meas tran charge_vdd integ i(Vdd) from=3u to=9u
-meas tran supply avg v(VDD) from=3u to=9u
-let e_cycle_fj    = -charge_vdd * supply / 6 * 1e15
-let c_switched_ff = -charge_vdd / supply / 6 * 1e15 - 4 * 20
+* Energy over whole cycles, and the part beyond charging the four loads
+meas tran charge_vdd integ i(Vdd) from=$&skip_time to=$&end_time
+meas tran supply avg v(VDD) from=$&skip_time to=$&end_time
+let e_cycle_fj    = -charge_vdd * supply / cycles_run * 1e15
+let c_switched_ff = -charge_vdd / supply / cycles_run * 1e15 - 4 * load_each * 1e15
 print e_cycle_fj c_switched_ff
 .endc
 

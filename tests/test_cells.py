@@ -2,6 +2,7 @@
 # test_cells.py    PMOS lengths of the drawn cells
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
@@ -13,8 +14,20 @@ CASES = Path(__file__).resolve().parent / "cases"
 PHASE_GEN = ROOT / "cells" / "phase_gen" / "phase_gen.sch"
 
 
+PARAMETERS = ROOT / "cells" / "phase_gen" / "phase_gen.params.tcl"
+
+
 def lengths(parameters, schematic=PHASE_GEN):
     return device_lengths(schematic, read_parameters(parameters))
+
+
+def with_pmos_length(folder, length):
+    """The cell's parameter file with its PMOS length set to length."""
+    text = PARAMETERS.read_text()
+    assert text.count("set phase_gen(p_l)") == 1
+    path = folder / "phase_gen.params.tcl"
+    path.write_text(re.sub(r"(?m)^(set phase_gen\(p_l\)\s+)\S+", rf"\g<1>{length}", text))
+    return path
 
 
 # ----------------------------------------------------------------------------
@@ -22,7 +35,7 @@ def lengths(parameters, schematic=PHASE_GEN):
 # ----------------------------------------------------------------------------
 
 def test_phase_gen_pmos_at_least_quarter_micron():
-    devices = lengths(ROOT / "cells" / "phase_gen" / "phase_gen.params.tcl")
+    devices = lengths(PARAMETERS)
     assert len(devices) == 32
     assert short_pmos(devices) == []
 
@@ -31,14 +44,14 @@ def test_phase_gen_pmos_at_least_quarter_micron():
 # Either side of the limit
 # ----------------------------------------------------------------------------
 
-def test_just_under_the_limit_is_found():
-    found = short_pmos(lengths(CASES / "cells_short.params.tcl"))
+def test_just_under_the_limit_is_found(tmp_path):
+    found = short_pmos(lengths(with_pmos_length(tmp_path, 0.245)))
     assert found and all(length == pytest.approx(0.245) for _, length in found)
     assert {name for name, _ in found} >= {"MP0", "MP1", "MP7", "MP8"}
 
 
-def test_at_the_limit_passes():
-    assert short_pmos(lengths(CASES / "cells_exact.params.tcl")) == []
+def test_at_the_limit_passes(tmp_path):
+    assert short_pmos(lengths(with_pmos_length(tmp_path, 0.25))) == []
 
 
 # ----------------------------------------------------------------------------

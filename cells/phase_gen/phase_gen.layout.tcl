@@ -2,11 +2,6 @@
 # phase_gen.layout.tcl    Magic layout of the two-phase generator
 # ----------------------------------------------------------------------------
 
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         cells/phase_gen/phase_gen.layout.tcl
-# The result is build/mag/phase_gen.mag and build/gds/phase_gen.gds.
-
 source magic/draw.tcl
 source cells/phase_gen/phase_gen.params.tcl
 array set p [array get phase_gen]
