@@ -143,6 +143,13 @@ by a factor of five. That figure counts the phase drivers and 44 fF of
 extracted wiring, while the budget books the drivers and the phase spine in
 lines of their own. It stays on the pending list.
 
+The project row t_nov_loaded runs the same testbench with 62.5 fF on each
+phase net, a quarter of everything downstream that the quiescent budget books
+(switch gates, drivers, spine and multiplexers), at each corner without
+mismatch. In a ``signoff run`` on the sources of commit a5205f4, non-overlap
+read 4.84 ns at tt, 7.70 ns at ss_cold and 3.53 ns
+at ff_hot, so a heavier load lengthens the gap rather than closing it.
+
 The margin of 2.1 ns over the 1 ns limit at ff_hot is what the multiplexers,
 switch drivers and bootstrap cells of the switch matrix may take before the
 switch gates. Non-overlap at the switch gates is measured once those cells
