@@ -2,10 +2,16 @@
 # cli.py    Command line of fumsizer
 # ----------------------------------------------------------------------------
 
+from fractions import Fraction
+
 import click
 
-from fumsizer import __version__
+from fumsizer import __version__, model, multipliers, topology, units
 from fumsizer.measure import phases
+
+
+def fail(error):
+    raise click.ClickException(str(error))
 
 
 @click.group()
@@ -15,3 +21,113 @@ def main():
 
 
 main.add_command(phases.main, name="phases")
+
+
+# ----------------------------------------------------------------------------
+# Charge multipliers
+# ----------------------------------------------------------------------------
+
+@main.command(name="multipliers")
+@click.argument("description", metavar="TOPOLOGY", type=click.Path(dir_okay=False))
+def multipliers_command(description):
+    """Charge multipliers of every configuration of each pump."""
+    try:
+        rows = multipliers.table(topology.read(description))
+    except topology.TopologyError as error:
+        fail(error)
+    width = max(len(row.label) for row in rows)
+    click.echo(f"{'configuration':<{width}}  {'sum of squares':>14}  {'= ratio':<7}  multipliers")
+    for row in rows:
+        values = " ".join(f"{capacitor}={value}" for capacitor, value in zip(row.capacitors, row.multipliers))
+        click.echo(f"{row.label:<{width}}  {str(row.sum_of_squares):>14}  {'yes' if row.equals_ratio else 'no':<7}  {values}")
+
+
+# ----------------------------------------------------------------------------
+# Published model
+# ----------------------------------------------------------------------------
+
+def value_option(text, name):
+    try:
+        return units.parse_value(text)
+    except ValueError as error:
+        raise click.BadParameter(str(error), param_hint=name) from None
+
+
+def pair_option(text, pumps):
+    parts = [part.strip() for part in text.split(",")]
+    if len(parts) != len(pumps):
+        raise click.BadParameter(f"{text!r} must name {len(pumps)} ratios separated by commas", param_hint="--pair")
+    pair = []
+    for part, pump in zip(parts, pumps):
+        try:
+            ratio = Fraction(part)
+        except (ValueError, ZeroDivisionError):
+            raise click.BadParameter(f"{part!r} is not a ratio such as 2 or 4/3", param_hint="--pair") from None
+        if ratio not in pump.ratios:
+            allowed = ", ".join(str(value) for value in pump.ratios)
+            raise click.BadParameter(f"ratio {ratio} is outside the {pump.name} set ({allowed})", param_hint="--pair")
+        pair.append(ratio)
+    return tuple(pair)
+
+
+@main.command(name="model")
+@click.argument("description", metavar="TOPOLOGY", type=click.Path(dir_okay=False))
+@click.option("--cap", "capacitance", required=True, metavar="VALUE", help="Unit flying capacitance, such as 100p.")
+@click.option("--freq", "frequency", required=True, metavar="VALUE", help="Switching frequency, such as 1meg.")
+@click.option("--pair", default=None, metavar="CR1,CR2", help="Ratio pair to evaluate; the rounded optimum if not given.")
+@click.option("--quiescent", default="0", show_default=True, metavar="VALUE", help="P_Q in watts for eq 22 and 24.")
+def model_command(description, capacitance, frequency, pair, quiescent):
+    """Optimal pair, impedances, output and power over every ratio pair."""
+    capacitance = value_option(capacitance, "--cap")
+    frequency = value_option(frequency, "--freq")
+    quiescent = value_option(quiescent, "--quiescent")
+    try:
+        layout = topology.read(description)
+        rows = multipliers.table(layout)
+    except topology.TopologyError as error:
+        fail(error)
+    pumps = layout.pumps
+    if len(pumps) != 2:
+        fail(f"{description}: the model takes two pumps, this topology has {len(pumps)}")
+    chosen = pair_option(pair, pumps) if pair else None
+    sources = [model.Source(pump.open_circuit, pump.resistance) for pump in pumps]
+    available = [pump.ratios for pump in pumps]
+    load = layout.load_resistance
+
+    try:
+        optimum = model.optimal_ratios(sources, load, capacitance, frequency)
+        rounded = model.optimal_pair(sources, load, capacitance, frequency, available)
+        chosen = chosen or rounded
+        resistances = []
+        for pump, ratio in zip(pumps, chosen):
+            found = next(row for row in rows if row.pump == pump.name and row.ratio == ratio)
+            resistances.append(model.pump_resistance_from_multipliers(found.multipliers, capacitance, frequency))
+        point = model.operating_point(chosen, sources, load, resistances, quiescent)
+        table, table_rows, table_columns = model.power_table(sources, load, capacitance, frequency, available)
+        peak = model.peak(table, table_rows, table_columns)
+    except model.ModelError as error:
+        fail(f"{description}: {error}")
+
+    names = [pump.name for pump in pumps]
+    click.echo(f"C = {units.format_value(capacitance, 'F')}, f = {units.format_value(frequency, 'Hz')}, "
+               f"C f = {units.format_value(capacitance * frequency, 'S')}, R_L = {units.format_value(load, 'Ohm')}")
+    continuous = ", ".join(f"{name} {value:.4f}" for name, value in zip(names, optimum.ratios))
+    click.echo(f"Optimum of eq 17 and 18: {continuous}, I_L {units.format_value(optimum.load_current, 'A')}")
+    click.echo(f"Optimal pair, rounded: ({', '.join(str(r) for r in rounded)})")
+    click.echo(f"Peak of the power table: ({', '.join(str(r) for r in peak)})")
+    click.echo()
+    click.echo(f"Pair evaluated: ({', '.join(str(r) for r in chosen)})")
+    for index, name in enumerate(names):
+        click.echo(f"  {name:<8} R_CP {units.format_value(point.pump_resistances[index], 'Ohm'):>12}"
+                   f"  R_IN {units.format_value(point.input_resistances[index], 'Ohm'):>12}"
+                   f"  R_L {units.format_value(point.port_load_resistances[index], 'Ohm'):>12}"
+                   f"  P_IN {units.format_value(point.input_powers[index], 'W'):>10}")
+    click.echo(f"  I_L {units.format_value(point.load_current, 'A')}, V_OUT {units.format_value(point.output_voltage, 'V')}, "
+               f"P_OUT {units.format_value(point.output_power, 'W')}")
+    click.echo(f"  PCE {point.conversion_efficiency:.2f} %, end-to-end {point.end_to_end_efficiency:.2f} %, "
+               f"P_Q {units.format_value(point.quiescent_power, 'W')}")
+    click.echo()
+    click.echo(f"P_OUT in uW, rows {names[0]}, columns {names[1]}")
+    click.echo(f"{'':>6}" + "".join(f"{str(column):>8}" for column in table_columns))
+    for row_ratio, values in zip(table_rows, table):
+        click.echo(f"{str(row_ratio):>6}" + "".join(f"{value * 1e6:8.3f}" for value in values))

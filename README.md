@@ -19,13 +19,26 @@ The project needs the command `signoff`, which is installed on the machine and i
 
 The locked specification is `signoff/harvester.limits.toml`, an unchanged copy of the locked file of the project. It is copied with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares the copy with the lock.
 
-## 3 Layout of the repository
+## 3 The sizing tool
+
+The tool reads a topology description, such as `topologies/solar_piezo.toml` for the proof block, whose format `doc/topology.rst` gives. The commands built so far are listed below.
+
+| Command | Does |
+|---|---|
+| `fumsizer multipliers TOPOLOGY` | Charge multipliers of every configuration of each pump, with the sum of their squares against the ratio |
+| `fumsizer model TOPOLOGY --cap 100p --freq 1meg` | Optimal pair of the published model, R_CP, R_IN, V_OUT, P_OUT and efficiencies at a pair, and the output power over every ratio pair |
+| `fumsizer phases FILE --vdd 1.8` | Non-overlap of a two-phase clock from the waveforms that the phases testbench writes |
+
+A description or option that can't be used stops the command with the file, the key and the reason, and nothing is written.
+
+## 4 Layout of the repository
 
 The folders are listed below.
 
 | Folder | Contents |
 |---|---|
 | `fumsizer/` | The Python package; `fumsizer/measure/` holds the measurements that benches call |
+| `topologies/` | Topology descriptions |
 | `cells/NAME/` | Each cell's xschem schematic, Magic layout script and device parameter file |
 | `magic/` | Painting procedures shared by the layout scripts |
 | `benches/` | ngspice testbench decks that signoff runs on the extracted netlists |
