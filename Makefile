@@ -26,8 +26,23 @@ CROSSINGS := $(subst $(space),$(comma),$(strip $(CROSSING_CORNERS)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: views signoff test crossings clean
+.PHONY: size calibrate views signoff test crossings clean
 .SECONDEXPANSION:
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+TOPOLOGY := topologies/solar_piezo.toml
+TABLES   := fumsizer/data/devices_sky130.tsv
+
+size:
+	$(PYTHON) -m pip install -q -e ".[test]"
+	fumsizer size $(TOPOLOGY) -o build/size
+
+# The device tables are committed; this remakes them from ngspice
+calibrate:
+	fumsizer calibrate --corners signoff/harvester.limits.toml --corners signoff/crossings.toml -o $(TABLES)
 
 # ----------------------------------------------------------------------------
 # Views

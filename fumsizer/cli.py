@@ -2,11 +2,13 @@
 # cli.py    Command line of fumsizer
 # ----------------------------------------------------------------------------
 
+import dataclasses
 from fractions import Fraction
+from pathlib import Path
 
 import click
 
-from fumsizer import __version__, model, multipliers, topology, units
+from fumsizer import __version__, devices, model, multipliers, report, sizing, topology, units
 from fumsizer.measure import phases
 
 
@@ -131,3 +133,50 @@ def model_command(description, capacitance, frequency, pair, quiescent):
     click.echo(f"{'':>6}" + "".join(f"{str(column):>8}" for column in table_columns))
     for row_ratio, values in zip(table_rows, table):
         click.echo(f"{str(row_ratio):>6}" + "".join(f"{value * 1e6:8.3f}" for value in values))
+
+
+# ----------------------------------------------------------------------------
+# Device tables and sizing
+# ----------------------------------------------------------------------------
+
+main.add_command(devices.calibrate_command, name="calibrate")
+
+DEFAULT_TABLES = Path(__file__).parent / "data" / "devices_sky130.tsv"
+
+
+@main.command(name="size")
+@click.argument("description", metavar="TOPOLOGY", type=click.Path(dir_okay=False))
+@click.option("-o", "--output", required=True, type=click.Path(file_okay=False), help="Folder for the results.")
+@click.option("--limits", default="signoff/harvester.limits.toml", show_default=True, type=click.Path(dir_okay=False),
+              help="Specification with the corners and limits.")
+@click.option("--tables", default=str(DEFAULT_TABLES), show_default=True, type=click.Path(dir_okay=False),
+              help="Device tables written by fumsizer calibrate.")
+@click.option("--capacitances", default=None, metavar="LIST", help="Unit capacitances to try, such as 75p,100p.")
+@click.option("--frequencies", default=None, metavar="LIST", help="Switching frequencies to try, such as 0.5meg,1meg.")
+def size_command(description, output, limits, tables, capacitances, frequencies):
+    """Capacitors, switches, frequency and ratio pairs, with a report."""
+    def progress(text):
+        click.echo(f"size: {text}", err=True)
+
+    choices = sizing.Choices()
+    for name, text in (("capacitances", capacitances), ("frequencies", frequencies)):
+        if text is not None:
+            values = tuple(value_option(part, f"--{name}") for part in text.split(","))
+            if any(value <= 0 for value in values):
+                raise click.BadParameter(f"{text!r} holds a value that is not positive", param_hint=f"--{name}")
+            choices = dataclasses.replace(choices, **{name: values})
+    try:
+        layout = topology.read(description)
+        multipliers.table(layout)
+        corners, rows = sizing.read_specification(limits)
+        designer = sizing.Designer(layout, devices.DeviceTables.load(tables), corners, rows, choices)
+        result = sizing.size(designer, progress)
+        report.write(result, designer, description, output)
+    except (topology.TopologyError, sizing.SizingError, devices.DeviceError, model.ModelError) as error:
+        fail(error)
+    design = result.design
+    click.echo(f"design pair {report.pair_text(design.pair)}, optimal pair {report.pair_text(result.optimal_pair)}, "
+               f"C = {units.format_value(result.capacitance, 'F')}, f = {units.format_value(result.frequency, 'Hz')}, "
+               f"C_OUT = {units.format_value(result.output_capacitance, 'F')}, "
+               f"P_Q at {designer.choices.energy_corner} {units.format_value(result.budget_power, 'W')}")
+    click.echo(f"wrote {Path(output) / 'report.md'}")

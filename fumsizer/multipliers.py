@@ -20,6 +20,12 @@ class Solution:
 
 
 @dataclass(frozen=True)
+class Flow:
+    charges: dict       # (phase, capacitor): charge into its plus terminal in that phase
+    ports: dict         # port: charge it delivers in the charge phase
+
+
+@dataclass(frozen=True)
 class Row:
     label: str
     pump: str
@@ -35,13 +41,23 @@ class Row:
 # ----------------------------------------------------------------------------
 
 def solve(network):
-    """Charge multipliers of a two-phase network, in exact fractions.
+    """Charge multipliers of a two-phase network, in exact fractions."""
+    flow = charge_flow(network)
+    capacitors = sorted({capacitor for _, capacitor in flow.charges})
+    return Solution({c: abs(flow.charges[("discharge", c)]) for c in capacitors}, dict(flow.ports))
+
+
+def charge_flow(network, output_charge=Fraction(1), injections=None):
+    """Charges of a two-phase network in one cycle.
 
     Each capacitor carries q in the charge phase and -q in the discharge
     phase in periodic steady state. Kirchhoff's current law holds at every
     node of each phase, the ports deliver charge in the charge phase and
-    one unit of charge leaves the output in the discharge phase.
+    output_charge leaves the output in the discharge phase. injections maps
+    (phase, node) to charge drawn out of that node by elements outside the
+    network, such as a plate's capacitance to the substrate.
     """
+    injections = injections or {}
     capacitors = sorted(set(network.charge.capacitors) | set(network.discharge.capacitors))
     ports = sorted(network.charge.ports)
     unknowns = [("charge", c) for c in capacitors] + [("discharge", c) for c in capacitors] + [("port", p) for p in ports]
@@ -69,7 +85,12 @@ def solve(network):
         constants = {}
         if phase.output:
             nodes.setdefault(phase.output, [])
-            constants[phase.output] = Fraction(1)
+            constants[phase.output] = Fraction(output_charge)
+        for (injected_phase, node), charge in injections.items():
+            if injected_phase == phase_name:
+                if node not in nodes:
+                    raise TopologyError(f"{network.label}: no node {node} in the {phase_name} phase")
+                constants[node] = constants.get(node, Fraction(0)) + Fraction(charge)
         for node, terms in nodes.items():
             if node != GROUND:
                 equation(terms, constants.get(node, Fraction(0)))
@@ -77,9 +98,8 @@ def solve(network):
         equation([(("charge", capacitor), 1), (("discharge", capacitor), 1)])
 
     values = eliminate(rows, len(unknowns), network.label, unknowns)
-    multipliers = {c: abs(values[column[("discharge", c)]]) for c in capacitors}
-    ratios = {p: values[column[("port", p)]] for p in ports}
-    return Solution(multipliers, ratios)
+    charges = {(phase, c): values[column[(phase, c)]] for phase in ("charge", "discharge") for c in capacitors}
+    return Flow(charges, {p: values[column[("port", p)]] for p in ports})
 
 
 def eliminate(rows, count, label, unknowns):

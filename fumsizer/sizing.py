@@ -1,0 +1,526 @@
+# ----------------------------------------------------------------------------
+# sizing.py    Capacitors, switches, frequency and ratio pairs
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import itertools
+import math
+import tomllib
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+from fumsizer import losses, model
+from fumsizer.cells import LEAST_PMOS_LENGTH
+from fumsizer.devices import DeviceError
+from fumsizer.topology import block_network
+
+DEVICES = ("nfet_01v8", "pfet_01v8")
+
+
+class SizingError(ValueError):
+    """Inputs or a design space in which no size can be chosen."""
+
+
+# ----------------------------------------------------------------------------
+# Design choices
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Choices:
+    """Choices of the sizing that no limit fixes, each with its reason in the report."""
+
+    alpha: float = 0.008                      # plate and wiring capacitance over C
+    fsl_share: float = 0.4                    # R_FSL over R_SSL at the operating point
+    design_window: float = 0.15               # design pair: each R_IN within this share of its source at tt
+    input_loss_share: float = 0.03            # input-capacitor loss over the port's power
+    band_limit: float = 50e3                  # ohm um above which a plain switch counts as off
+    bootstrap_overhead: float = 1.0           # boost capacitor energy over the gate energy it drives
+    least_width: float = 0.42                 # um
+    ripple_share: float = 2 / 3               # designed ripple over the limit
+    slow_code: float = 1.05                   # period of a code 5 percent slow
+    current_margin: float = 1.10              # load current above the typical one
+    efficiency_slack: float = 1.0             # percentage points given up for a smaller C
+    impedance_rule: float = 9.0               # C f >= rule * I_L / V_OC keeps R_IN within 25 percent
+    capacitances: tuple = (50e-12, 75e-12, 100e-12, 125e-12, 150e-12)
+    frequencies: tuple = tuple(float(f) for f in np.geomspace(0.5e6, 2.3e6, 12))
+    resistance_corner: str = "ss_cold"
+    energy_corner: str = "ff_hot"
+    typical_corner: str = "tt"
+    mim_density: float = 2e-15                # F per um2 of cap_mim_m3_1
+    mim_edge: float = 0.15                    # um added to each side by the model
+    budget_lines: tuple = (                   # switched capacitance at ff_hot, F
+        ("drivers", 50e-15),
+        ("phase spine and decoder multiplexers", 50e-15),
+        ("ring oscillator and output buffer", 80e-15),
+        ("phase generator", 20e-15),
+        ("margin", 20e-15),
+    )
+    switch_budget: float = 150e-15            # switch gates with bootstrap overhead, F at ff_hot
+    leakage_budget: float = 0.1e-6            # W at ff_hot
+
+
+# ----------------------------------------------------------------------------
+# Specification
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def read_specification(path):
+    """Corners and limits of a locked limits file, as ({name: Corner}, {row: (min, max)})."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    corners, rows = {}, {}
+    for index, entry in enumerate(data.get("corner", [])):
+        try:
+            corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: corner[{index}]: missing or bad {error}") from None
+    for entry in data.get("spec", []):
+        rows[entry.get("name")] = (entry.get("min"), entry.get("max"))
+    for needed in ("r_in_solar", "r_in_piezo", "ripple", "p_q"):
+        if needed not in rows:
+            raise SizingError(f"{path}: no row {needed}")
+    return corners, rows
+
+
+# ----------------------------------------------------------------------------
+# Judges and pickers
+# ----------------------------------------------------------------------------
+
+def within_window(input_resistance, source_resistance, share):
+    """Whether a looking-in impedance lies within share of its source."""
+    return abs(input_resistance - source_resistance) <= share * source_resistance
+
+
+def within_budget(value, budget):
+    return value <= budget
+
+
+def least(items, key):
+    """The item of least key; two equal least keys are refused as undecided."""
+    ordered = sorted(items, key=key)
+    if not ordered:
+        raise SizingError("nothing to choose from")
+    if len(ordered) > 1 and key(ordered[0]) == key(ordered[1]):
+        raise SizingError(f"two choices tie at {key(ordered[0])!r}")
+    return ordered[0]
+
+
+def greatest(items, key):
+    return least(items, key=lambda item: -key(item))
+
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+def ripple(load_current, period, capacitance, output_capacitance, ratios):
+    """Peak-to-peak output ripple with the chain's capacitance sharing the discharge phase."""
+    chain = capacitance / float(sum(ratios))
+    return (load_current * period / 2) * (1 / output_capacitance + 1 / (output_capacitance + chain))
+
+
+def output_capacitance(load_current, period, capacitance, ratios, target):
+    """Least C_OUT whose ripple is at most target, found by bisection."""
+    low, high = 1e-15, 1e-6
+    if ripple(load_current, period, capacitance, high, ratios) > target:
+        raise SizingError(f"no C_OUT below 1 uF holds the ripple to {target * 1e3:.3g} mV")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if ripple(load_current, period, capacitance, middle, ratios) > target:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def input_capacitance(port_current, port_power, frequency, share):
+    """C_IN that holds the input-capacitor loss to share of the port's power."""
+    return port_current ** 2 / (2 * frequency * share * port_power)
+
+
+def mim_side(capacitance, choices):
+    """Side in um of a square cap_mim_m3_1 plate of the given capacitance."""
+    return math.sqrt(capacitance / choices.mim_density) - choices.mim_edge
+
+
+# ----------------------------------------------------------------------------
+# Switches
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SizedSwitch:
+    switch: losses.Switch
+    pump: str
+    device: str
+    length: float
+    bootstrapped: bool
+    resistivity: float      # ohm um at the resistance corner
+    width: float = 0.0      # um
+
+    @property
+    def resistance(self):
+        return self.resistivity / self.width
+
+
+def choose_device(tables, switch, choices, corners, frequency, lengths):
+    """Device, length and gate drive of one switch, for least gate energy and leakage.
+
+    A plain NMOS or PMOS serves where its resistance at the resistance corner
+    is under the band limit. Elsewhere the switch gets a bootstrapped NMOS
+    gate, whose resistance is taken as that of an NMOS with its source at
+    0 V, the body effect of a raised source not modelled.
+    """
+    hot = corners[choices.energy_corner]
+    candidates = []
+    for device in DEVICES:
+        for length in lengths:
+            if device.startswith("pfet") and length < LEAST_PMOS_LENGTH:
+                continue
+            resistivity = tables.resistance(device, length, choices.resistance_corner, switch.potential)
+            if resistivity <= choices.band_limit:
+                candidates.append((device, length, False, resistivity))
+    if not candidates:
+        for length in lengths:
+            resistivity = tables.resistance("nfet_01v8", length, choices.resistance_corner, 0.0)
+            candidates.append(("nfet_01v8", length, True, resistivity))
+
+    def merit(candidate):
+        device, length, bootstrapped, resistivity = candidate
+        gate = tables.gate_capacitance(device, length, choices.energy_corner) * (1 + choices.bootstrap_overhead * bootstrapped)
+        leakage = tables.leakage(device, length, choices.energy_corner)
+        return math.sqrt(resistivity) * (gate * hot.vdd ** 2 * frequency + leakage * hot.vdd)
+
+    return least(candidates, key=merit)
+
+
+def size_switches(switches, pump_of, targets, tables, choices, corners, frequency, lengths):
+    """Widths for least gate energy at each pump's R_FSL target.
+
+    For a fixed R_FSL = 2 sum(rho_i a_i^2 / W_i) the sum of widths is least
+    with W_i = lambda a_i sqrt(rho_i), lambda = 2 sum(a_i sqrt(rho_i)) / R_FSL.
+    """
+    chosen = []
+    for switch in switches:
+        device, length, bootstrapped, resistivity = choose_device(tables, switch, choices, corners, frequency, lengths)
+        chosen.append(SizedSwitch(switch, pump_of[switch.capacitor], device, length, bootstrapped, resistivity))
+    sized = []
+    for pump, target in targets.items():
+        members = [item for item in chosen if item.pump == pump]
+        if not members:
+            continue
+        scale = 2 * sum(float(item.switch.multiplier) * math.sqrt(item.resistivity) for item in members) / target
+        for item in members:
+            width = max(choices.least_width, scale * float(item.switch.multiplier) * math.sqrt(item.resistivity))
+            sized.append(dataclasses.replace(item, width=width))
+    return sized
+
+
+def gate_capacitance(sized, tables, corner, choices):
+    """Switched gate capacitance of the switches, boost capacitors included."""
+    return sum(item.width * tables.gate_capacitance(item.device, item.length, corner)
+               * (1 + choices.bootstrap_overhead * item.bootstrapped) for item in sized)
+
+
+def switch_leakage(sized, tables, corner, vdd):
+    """Leakage power of the switches with VDD across each, an upper bound."""
+    return sum(item.width * tables.leakage(item.device, item.length, corner) * vdd for item in sized)
+
+
+# ----------------------------------------------------------------------------
+# Design points
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Evaluation:
+    pair: tuple
+    chain: tuple
+    capacitance: float
+    frequency: float
+    point: losses.FullPoint
+    switches: tuple
+    input_capacitances: tuple
+    gate_capacitance_typical: float
+    gate_capacitance_hot: float
+    leakage_hot: float
+    quiescent_power: float
+
+
+class Designer:
+    """Evaluates design points of one topology, with each network's linear model kept."""
+
+    def __init__(self, topology, tables, corners, limits, choices=Choices()):
+        self.topology = topology
+        self.tables = tables
+        self.corners = corners
+        self.limits = limits
+        self.choices = choices
+        for name in (choices.resistance_corner, choices.energy_corner, choices.typical_corner):
+            if name not in corners:
+                raise SizingError(f"no corner {name} in the specification")
+        self.pumps = topology.pumps
+        self.names = [pump.name for pump in self.pumps]
+        self.configurations = [{c.ratio: c for c in pump.configurations()} for pump in self.pumps]
+        self.lengths = (0.15, 0.25, 0.35)
+        self.pump_of = {c: pump.name for pump in self.pumps for stage in pump.stages for c in stage.capacitors}
+        self.models = {}
+
+    def pairs(self):
+        return list(itertools.product(*(sorted(found) for found in self.configurations)))
+
+    def network(self, pair, chain):
+        key = (pair, chain)
+        if key not in self.models:
+            layout = dataclasses.replace(self.topology, chain=chain)
+            network = block_network(layout, [found[ratio] for found, ratio in zip(self.configurations, pair)])
+            self.models[key] = (network, losses.NetworkModel(network, self.names))
+        return self.models[key]
+
+    def fixed_capacitance(self):
+        return sum(value for _, value in self.choices.budget_lines)
+
+    def evaluate(self, pair, capacitance, frequency, chain=None, input_capacitances=None):
+        chain = tuple(chain or self.topology.chain)
+        choices = self.choices
+        network, linear = self.network(pair, chain)
+        load = self.topology.load_resistance
+        typical = self.corners[choices.typical_corner]
+        hot = self.corners[choices.energy_corner]
+        unbounded = (math.inf,) * len(self.pumps)
+
+        first = losses.full_point(network, self.pumps, pair, load, capacitance, frequency, choices.alpha,
+                                  unbounded, (0.0,) * len(self.pumps), linear=linear)
+        nodes, _ = losses.potentials(network, dict(zip(self.names, first.port_voltages)))
+        found = losses.switches(network, nodes)
+        targets = {name: choices.fsl_share * ssl for name, ssl in zip(self.names, first.ssl_resistances)}
+        try:
+            sized = size_switches(found, self.pump_of, targets, self.tables, choices, self.corners, frequency,
+                                  self.lengths)
+        except DeviceError as error:
+            raise losses.LossError(f"{network.label}: a switch can't be sized: {error}") from None
+        fsl = tuple(losses.fsl_resistance([item for item in sized if item.pump == name]) for name in self.names)
+
+        gates_typical = gate_capacitance(sized, self.tables, choices.typical_corner, choices)
+        gates_hot = gate_capacitance(sized, self.tables, choices.energy_corner, choices)
+        leakage_hot = switch_leakage(sized, self.tables, choices.energy_corner, hot.vdd)
+        quiescent = (gates_typical + self.fixed_capacitance()) * typical.vdd ** 2 * frequency
+
+        if input_capacitances is None:
+            sizing_point = losses.full_point(network, self.pumps, pair, load, capacitance, frequency, choices.alpha,
+                                             unbounded, fsl, quiescent, linear=linear)
+            input_capacitances = tuple(
+                input_capacitance(current, power, frequency, choices.input_loss_share)
+                for current, power in zip(sizing_point.port_currents, sizing_point.input_powers))
+        point = losses.full_point(network, self.pumps, pair, load, capacitance, frequency, choices.alpha,
+                                  input_capacitances, fsl, quiescent, linear=linear)
+        return Evaluation(pair, chain, capacitance, frequency, point, tuple(sized), tuple(input_capacitances),
+                          gates_typical, gates_hot, leakage_hot, quiescent)
+
+    def in_window(self, evaluation):
+        return all(within_window(r, pump.resistance, self.choices.design_window)
+                   for r, pump in zip(evaluation.point.input_resistances, self.pumps))
+
+    def in_limits(self, evaluation):
+        """Whether every port's impedance lies within its row of the specification."""
+        for r, pump in zip(evaluation.point.input_resistances, self.pumps):
+            low, high = self.limits.get(f"r_in_{pump.name}", (None, None))
+            if low is None or high is None:
+                raise SizingError(f"the specification has no r_in_{pump.name} row with min and max")
+            if not low * 1e3 <= r <= high * 1e3:
+                return False
+        return True
+
+    def design_pair(self, capacitance, frequency, chain=None):
+        """Highest output power whose ports lie within the design window at tt.
+
+        Where no pair lies within the design window, the highest power within
+        the specification's impedance rows is taken and marked, so the report
+        shows the margin that is lost.
+        """
+        evaluations = []
+        for pair in self.pairs():
+            try:
+                evaluations.append(self.evaluate(pair, capacitance, frequency, chain))
+            except losses.LossError:
+                continue
+        for judge, margin in ((self.in_window, True), (self.in_limits, False)):
+            candidates = [evaluation for evaluation in evaluations if judge(evaluation)]
+            if candidates:
+                return greatest(candidates, key=lambda evaluation: evaluation.point.output_power), margin
+        raise SizingError(f"no ratio pair keeps both ports within the specification "
+                          f"at C = {capacitance * 1e12:g} pF, f = {frequency / 1e6:.3g} MHz")
+
+    def optimal_pair(self, capacitance, frequency):
+        """The pair of eq 17 and 18, rounded to the available ratios."""
+        sources = [model.Source(pump.open_circuit, pump.resistance) for pump in self.pumps]
+        available = [sorted(found) for found in self.configurations]
+        return tuple(model.optimal_pair(sources, self.topology.load_resistance, capacitance, frequency, available))
+
+    def chain_order(self, pair, capacitance, frequency):
+        """The stage order of least plate loss and switch gate power at a pair."""
+        scored = []
+        for chain in itertools.permutations(self.topology.chain):
+            try:
+                evaluation = self.evaluate(pair, capacitance, frequency, chain)
+            except losses.LossError:
+                continue
+            cost = (evaluation.point.losses["bottom plate"]
+                    + evaluation.gate_capacitance_typical * self.corners[self.choices.typical_corner].vdd ** 2 * frequency)
+            scored.append((cost, chain, evaluation))
+        if not scored:
+            raise SizingError(f"no chain order reaches an operating point at {pair}")
+        # Orders that differ only in where a bypassed stage sits cost the same
+        # but for rounding, so costs are compared to nine digits and such
+        # orders are taken in name order
+        return least(scored, key=lambda item: (float(f"{item[0]:.9e}"), item[1]))
+
+
+# ----------------------------------------------------------------------------
+# Whole sizing
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Sizing:
+    reference: tuple                    # (C, f) of the impedance rule
+    chain: tuple
+    chain_scores: list                  # (plate and gate power, chain)
+    grid: list                          # (C, f, design pair, end-to-end efficiency, within the design window)
+    capacitance: float
+    frequency: float
+    optimal_pair: tuple
+    optimal: Evaluation
+    design: Evaluation
+    design_margin: bool                 # ports within the design window, not only the specification
+    output_capacitance: float
+    ripple: float
+    ripple_limit: float
+    budget: list                        # (line, capacitance at ff_hot in F, source)
+    budget_power: float
+    mim_side: float
+    plate_alpha: float
+    pair_table: list                    # (pair, output power, input resistances, in window)
+    frequency_sweep: list               # (f, losses, quiescent power, end-to-end efficiency) at the design pair
+
+
+def reference_point(designer):
+    """C f that holds x = I_L / (C f) to V_OC / rule on the weakest port, at 1 MHz."""
+    choices = designer.choices
+    sources = [model.Source(pump.open_circuit, pump.resistance) for pump in designer.pumps]
+    load = designer.topology.load_resistance
+    guess = 100e-12 * 1e6
+    for _ in range(20):
+        optimum = model.optimal_ratios(sources, load, guess / 1e6, 1e6)
+        needed = choices.impedance_rule * optimum.load_current / min(pump.open_circuit for pump in designer.pumps)
+        if abs(needed - guess) <= 1e-9 * guess:
+            break
+        guess = needed
+    frequency = 1e6
+    capacitance = min((c for c in choices.capacitances if c * frequency >= needed), default=max(choices.capacitances))
+    return capacitance, frequency
+
+
+def plate_alpha(capacitance, choices):
+    """Bottom-plate ratio of one square plate from Magic's metal3 substrate capacitance."""
+    side = mim_side(capacitance, choices)
+    return (12.37e-18 * side * side + 41e-18 * 4 * side) / capacitance
+
+
+def size(designer, progress=lambda text: None):
+    choices = designer.choices
+    corners = designer.corners
+    capacitance, frequency = reference = reference_point(designer)
+    progress(f"reference point C = {capacitance * 1e12:g} pF at {frequency / 1e6:g} MHz")
+
+    # Chain order and design pair, each chosen at the other
+    chain = tuple(designer.topology.chain)
+    pair = designer.optimal_pair(capacitance, frequency)
+    for _ in range(3):
+        _, chain, _ = designer.chain_order(pair, capacitance, frequency)
+        try:
+            found = designer.design_pair(capacitance, frequency, chain)[0].pair
+        except SizingError:
+            found = pair
+        if found == pair:
+            break
+        pair = found
+    scores = []
+    for order in itertools.permutations(designer.topology.chain):
+        try:
+            evaluation = designer.evaluate(pair, capacitance, frequency, order)
+        except losses.LossError:
+            continue
+        scores.append((evaluation.point.losses["bottom plate"]
+                       + evaluation.gate_capacitance_typical * corners[choices.typical_corner].vdd ** 2 * frequency, order))
+    progress(f"chain order {' '.join(chain)}")
+
+    # Capacitance and frequency
+    grid = []
+    total = len(choices.capacitances) * len(choices.frequencies)
+    for index, (c, f) in enumerate(itertools.product(choices.capacitances, choices.frequencies), start=1):
+        try:
+            evaluation, margin = designer.design_pair(c, f, chain)
+            grid.append((c, f, evaluation.pair, evaluation.point.end_to_end_efficiency, margin))
+        except SizingError:
+            grid.append((c, f, None, None, None))
+        if index % len(choices.frequencies) == 0:
+            progress(f"grid {index} of {total} points")
+    reached = [entry for entry in grid if entry[3] is not None]
+    if not reached:
+        raise SizingError("no capacitance and frequency of the grid has a ratio pair within the specification")
+    best = max(entry[3] for entry in reached)
+    enough = [entry for entry in reached if entry[3] >= best - choices.efficiency_slack]
+    smallest = min(entry[0] for entry in enough)
+    capacitance, frequency = greatest([entry for entry in enough if entry[0] == smallest], key=lambda entry: entry[3])[:2]
+    progress(f"C = {capacitance * 1e12:g} pF at {frequency / 1e6:.3g} MHz")
+
+    # Pairs at the chosen point
+    design, design_margin = designer.design_pair(capacitance, frequency, chain)
+    optimal_pair = designer.optimal_pair(capacitance, frequency)
+    optimal = designer.evaluate(optimal_pair, capacitance, frequency, chain)
+    pair_table = []
+    for candidate in designer.pairs():
+        try:
+            evaluation = designer.evaluate(candidate, capacitance, frequency, chain)
+        except losses.LossError:
+            pair_table.append((candidate, None, None, False))
+            continue
+        pair_table.append((candidate, evaluation.point.output_power, evaluation.point.input_resistances,
+                           designer.in_window(evaluation)))
+
+    # Output capacitor
+    ripple_limit = designer.limits["ripple"][1] * 1e-3
+    load_current = design.point.load_current * choices.current_margin
+    period = choices.slow_code / frequency
+    c_out = output_capacitance(load_current, period, capacitance, design.pair, choices.ripple_share * ripple_limit)
+    designed_ripple = ripple(design.point.load_current, 1 / frequency, capacitance, c_out, design.pair)
+
+    # Quiescent budget at ff_hot
+    budget = [("switch gates with boost capacitors", design.gate_capacitance_hot, "sized")]
+    budget += [(line, value, "budget") for line, value in choices.budget_lines]
+    hot = corners[choices.energy_corner]
+    budget_power = sum(value for _, value, _ in budget) * hot.vdd ** 2 * frequency + choices.leakage_budget
+    # Loss against frequency at the design pair
+    sweep = []
+    for f in np.geomspace(min(choices.frequencies), max(choices.frequencies), 40):
+        try:
+            evaluation = designer.evaluate(design.pair, capacitance, float(f), chain)
+        except losses.LossError:
+            continue
+        sweep.append((float(f), dict(evaluation.point.losses), evaluation.quiescent_power,
+                      evaluation.point.end_to_end_efficiency))
+    progress("frequency sweep at the design pair done")
+    return Sizing(reference, chain, scores, grid, capacitance, frequency, optimal_pair, optimal,
+                  design, design_margin, c_out, designed_ripple, ripple_limit, budget, budget_power,
+                  mim_side(capacitance, choices), plate_alpha(capacitance, choices), pair_table, sweep)

@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------------
+# test_sizing.py    Capacitors, switches, pairs and the size command
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import json
+import os
+from fractions import Fraction as F
+from pathlib import Path
+
+import pytest
+from click.testing import CliRunner
+
+from fumsizer import devices, losses, sizing, topology
+from fumsizer.cli import main
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+PROOF = ROOT / "topologies" / "solar_piezo.toml"
+LIMITS = ROOT / "signoff" / "harvester.limits.toml"
+TABLES = ROOT / "fumsizer" / "data" / "devices_sky130.tsv"
+
+
+@pytest.fixture(scope="module")
+def designer():
+    corners, rows = sizing.read_specification(LIMITS)
+    choices = dataclasses.replace(sizing.Choices(), capacitances=(100e-12,), frequencies=(1e6,))
+    return sizing.Designer(topology.read(PROOF), devices.DeviceTables.load(TABLES), corners, rows, choices)
+
+
+# ----------------------------------------------------------------------------
+# Ripple by hand
+# ----------------------------------------------------------------------------
+
+# I_L = 6.4 uA, T = 1 us, C = 100 pF at the pair (2, 4/3): the chain is
+# 100 pF / (10/3) = 30 pF, and with C_OUT = 320 pF the ripple is
+# 3.2 pC x (1 / 320 pF + 1 / 350 pF) = 19.143 mV.
+def test_ripple_by_hand():
+    value = sizing.ripple(6.4e-6, 1e-6, 100e-12, 320e-12, (F(2), F(4, 3)))
+    assert value == pytest.approx(19.143e-3, rel=1e-4)
+
+
+def test_output_capacitance_inverts_the_ripple():
+    c_out = sizing.output_capacitance(6.4e-6, 1e-6, 100e-12, (F(2), F(4, 3)), 19.143e-3)
+    assert c_out == pytest.approx(320e-12, rel=1e-3)
+
+
+def test_output_capacitance_out_of_reach_fails():
+    with pytest.raises(sizing.SizingError, match="no C_OUT"):
+        sizing.output_capacitance(1.0, 1e-6, 100e-12, (F(2),), 1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Judges just past their limits
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("factor, expected", [(1.15, True), (1.1501, False), (0.85, True), (0.8499, False)])
+def test_window(factor, expected):
+    assert sizing.within_window(22e3 * factor, 22e3, 0.15) is expected
+
+
+@pytest.mark.parametrize("value, expected", [(370e-15, True), (370.001e-15, False)])
+def test_budget(value, expected):
+    assert sizing.within_budget(value, 370e-15) is expected
+
+
+# ----------------------------------------------------------------------------
+# Least and greatest in both orders
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("items", [[("a", 1.0), ("b", 2.0)], [("b", 2.0), ("a", 1.0)]])
+def test_least_and_greatest_in_both_orders(items):
+    assert sizing.least(items, key=lambda item: item[1])[0] == "a"
+    assert sizing.greatest(items, key=lambda item: item[1])[0] == "b"
+
+
+def test_tie_is_undecided():
+    with pytest.raises(sizing.SizingError, match="tie"):
+        sizing.least([("a", 1.0), ("b", 1.0)], key=lambda item: item[1])
+
+
+def test_empty_choice_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.least([], key=lambda item: item)
+
+
+# ----------------------------------------------------------------------------
+# Switch devices and widths
+# ----------------------------------------------------------------------------
+
+def switch_at(potential):
+    return losses.Switch("charge", "n", "c", F(1), potential)
+
+
+def test_device_choice_across_the_band(designer):
+    low = sizing.choose_device(designer.tables, switch_at(0.1), designer.choices, designer.corners, 1e6, designer.lengths)
+    high = sizing.choose_device(designer.tables, switch_at(1.6), designer.choices, designer.corners, 1e6, designer.lengths)
+    middle = sizing.choose_device(designer.tables, switch_at(0.9), designer.choices, designer.corners, 1e6, designer.lengths)
+    assert low[0] == "nfet_01v8" and not low[2]
+    assert high[0] == "pfet_01v8" and high[1] >= 0.25 and not high[2]
+    assert middle[2], "a switch at 0.9 V needs a bootstrapped gate at ss_cold"
+
+
+def test_widths_meet_the_fsl_target(designer):
+    description, network = designer.topology, designer.network((F(2), F(4, 3)), tuple(designer.topology.chain))[0]
+    nodes, _ = losses.potentials(network, {"solar": 0.28, "piezo": 0.88})
+    found = losses.switches(network, nodes)
+    targets = {"solar": 8e3, "piezo": 5e3}
+    choices = dataclasses.replace(designer.choices, least_width=0.0)
+    sized = sizing.size_switches(found, designer.pump_of, targets, designer.tables, choices, designer.corners, 1e6,
+                                 designer.lengths)
+    for name, target in targets.items():
+        assert losses.fsl_resistance([item for item in sized if item.pump == name]) == pytest.approx(target, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Whole sizing on a one-point grid
+# ----------------------------------------------------------------------------
+
+def test_size_on_one_point(designer):
+    result = sizing.size(designer)
+    assert result.design.pair == (F(2), F(4, 3))
+    assert result.optimal_pair == (F(2), F(4, 3))
+    assert result.capacitance == 100e-12 and result.frequency == 1e6
+    assert 300e-12 < result.output_capacitance < 400e-12
+    assert result.ripple <= result.ripple_limit
+    assert designer.in_limits(result.design)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["[[corner]]\nname = \"tt\"\n", "not toml ["])
+def test_bad_specification_fails(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError):
+        sizing.read_specification(path)
+
+
+def test_missing_specification_fails(tmp_path):
+    with pytest.raises(sizing.SizingError):
+        sizing.read_specification(tmp_path / "missing.toml")
+
+
+def run_size(arguments):
+    runner = CliRunner()
+    with runner.isolated_filesystem():
+        result = runner.invoke(main, ["size"] + arguments)
+        left = sorted(os.listdir("."))
+        files = sorted(os.listdir("out")) if os.path.isdir("out") else []
+        data = json.loads(Path("out/sizing.json").read_text()) if "sizing.json" in files else None
+    return result, left, files, data
+
+
+def test_size_command_writes_the_report():
+    result, left, files, data = run_size([str(PROOF), "-o", "out", "--limits", str(LIMITS),
+                                          "--capacitances", "100p", "--frequencies", "1meg"])
+    assert result.exit_code == 0, result.output
+    assert left == ["out"]
+    assert files == ["loss_frequency.png", "power_pairs.png", "report.md", "sizing.json"]
+    assert data["design_pair"]["pair"] == ["2", "4/3"]
+
+
+@pytest.mark.parametrize("arguments, words", [
+    ([str(CASES / "topology_garbled.toml"), "-o", "out"], "garbled TOML"),
+    ([str(PROOF), "-o", "out", "--limits", "missing.toml"], "missing.toml"),
+    ([str(PROOF), "-o", "out", "--frequencies", "1x"], "'1x' is not a number"),
+    ([str(PROOF), "-o", "out", "--limits", str(LIMITS), "--tables", str(CASES / "no_such_table.tsv")],
+     "no_such_table.tsv"),
+])
+def test_size_command_bad_input_writes_nothing(arguments, words):
+    result, left, files, _ = run_size(arguments)
+    assert result.exit_code != 0
+    assert words in result.output
+    assert left == [] and files == []

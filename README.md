@@ -4,14 +4,14 @@ fumsizer sizes a dual-input switched-capacitor harvester, with a solar port and 
 
 ## 1 Set-up
 
-A machine of the project's kind carries the EDA tools (xschem, Magic, Netgen, KLayout, ngspice) and the SKY130 PDK under `$PDK_ROOT`. Two commands set up a fresh clone and run it. The first runs the main job, which for now is the sign-off of what is built. The second runs the tests, and is the command that `.ci/run` calls.
+A machine of the project's kind carries the EDA tools (xschem, Magic, Netgen, KLayout, ngspice) and the SKY130 PDK under `$PDK_ROOT`. Two commands set up a fresh clone and run it. The first runs the main job, the sizing of the proof block, which writes its report to `build/size/`. The second runs the tests, and is the command that `.ci/run` calls.
 
 | Purpose | Command |
 |---|---|
-| Main job | `python3 -m pip install -e ".[test]" && make signoff` |
+| Main job | `python3 -m pip install -e ".[test]" && make size` |
 | Tests | `python3 -m pip install -e ".[test]" && make test` |
 
-`make test` runs pytest, builds every view from source with `make views`, and runs `make signoff`. `make crossings` runs the shortest bench of each cell once at the crossing conditions of `signoff/crossings.toml`, outside CI.
+`make test` runs pytest, builds every view from source with `make views`, and runs `make signoff`, the sign-off of what is built. `make crossings` runs the shortest bench of each cell once at the crossing conditions of `signoff/crossings.toml`, outside CI.
 
 ## 2 Sign-off
 
@@ -27,6 +27,8 @@ The tool reads a topology description, such as `topologies/solar_piezo.toml` for
 |---|---|
 | `fumsizer multipliers TOPOLOGY` | Charge multipliers of every configuration of each pump, with the sum of their squares against the ratio |
 | `fumsizer model TOPOLOGY --cap 100p --freq 1meg` | Optimal pair of the published model, R_CP, R_IN, V_OUT, P_OUT and efficiencies at a pair, and the output power over every ratio pair |
+| `fumsizer size TOPOLOGY -o DIR` | Capacitors, switches, frequency, optimal and design pairs and the quiescent budget, written to DIR as sizing.json, report.md and two plots |
+| `fumsizer calibrate --corners FILE -o TABLE` | Device tables of switch resistance, gate capacitance and leakage per micrometre, from ngspice at each corner |
 | `fumsizer phases FILE --vdd 1.8` | Non-overlap of a two-phase clock from the waveforms that the phases testbench writes |
 
 A description or option that can't be used stops the command with the file, the key and the reason, and nothing is written.
