@@ -9,7 +9,7 @@ from fractions import Fraction
 import numpy as np
 
 from fumsizer.multipliers import charge_flow, solve
-from fumsizer.topology import CHARGE, DISCHARGE, GROUND, OUTPUT, TopologyError
+from fumsizer.topology import CHARGE, DISCHARGE, GROUND, OUTPUT
 
 # Terminal of each flying capacitor that faces the substrate
 BOTTOM = "minus"

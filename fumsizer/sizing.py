@@ -7,14 +7,13 @@ import itertools
 import math
 import tomllib
 from dataclasses import dataclass
-from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
 
 from fumsizer import losses, model
 from fumsizer.cells import LEAST_PMOS_LENGTH
-from fumsizer.devices import DeviceError
+from fumsizer.devices import DeviceError, file_corners
 from fumsizer.topology import block_network
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
@@ -66,27 +65,15 @@ class Choices:
 # Specification
 # ----------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
 def read_specification(path):
     """Corners and limits of a locked limits file, as ({name: Corner}, {row: (min, max)})."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        corners = {corner.name: corner for corner in file_corners(path)}
+    except (OSError, tomllib.TOMLDecodeError, DeviceError) as error:
         raise SizingError(f"{path}: {error}") from None
-    corners, rows = {}, {}
-    for index, entry in enumerate(data.get("corner", [])):
-        try:
-            corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: corner[{index}]: missing or bad {error}") from None
+    rows = {}
     for entry in data.get("spec", []):
         rows[entry.get("name")] = (entry.get("min"), entry.get("max"))
     for needed in ("r_in_solar", "r_in_piezo", "ripple", "p_q"):
@@ -384,7 +371,8 @@ class Designer:
         # Orders that differ only in where a bypassed stage sits cost the same
         # but for rounding, so costs are compared to nine digits and such
         # orders are taken in name order
-        return least(scored, key=lambda item: (float(f"{item[0]:.9e}"), item[1]))
+        best = least(scored, key=lambda item: (float(f"{item[0]:.9e}"), item[1]))
+        return best, [(cost, chain) for cost, chain, _ in scored]
 
 
 # ----------------------------------------------------------------------------
@@ -444,10 +432,9 @@ def size(designer, progress=lambda text: None):
     progress(f"reference point C = {capacitance * 1e12:g} pF at {frequency / 1e6:g} MHz")
 
     # Chain order and design pair, each chosen at the other
-    chain = tuple(designer.topology.chain)
     pair = designer.optimal_pair(capacitance, frequency)
     for _ in range(3):
-        _, chain, _ = designer.chain_order(pair, capacitance, frequency)
+        (_, chain, _), scores = designer.chain_order(pair, capacitance, frequency)
         try:
             found = designer.design_pair(capacitance, frequency, chain)[0].pair
         except SizingError:
@@ -455,14 +442,8 @@ def size(designer, progress=lambda text: None):
         if found == pair:
             break
         pair = found
-    scores = []
-    for order in itertools.permutations(designer.topology.chain):
-        try:
-            evaluation = designer.evaluate(pair, capacitance, frequency, order)
-        except losses.LossError:
-            continue
-        scores.append((evaluation.point.losses["bottom plate"]
-                       + evaluation.gate_capacitance_typical * corners[choices.typical_corner].vdd ** 2 * frequency, order))
+    else:
+        (_, chain, _), scores = designer.chain_order(pair, capacitance, frequency)
     progress(f"chain order {' '.join(chain)}")
 
     # Capacitance and frequency

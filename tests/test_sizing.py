@@ -102,7 +102,7 @@ def test_device_choice_across_the_band(designer):
 
 
 def test_widths_meet_the_fsl_target(designer):
-    description, network = designer.topology, designer.network((F(2), F(4, 3)), tuple(designer.topology.chain))[0]
+    network = designer.network((F(2), F(4, 3)), tuple(designer.topology.chain))[0]
     nodes, _ = losses.potentials(network, {"solar": 0.28, "piezo": 0.88})
     found = losses.switches(network, nodes)
     targets = {"solar": 8e3, "piezo": 5e3}
