@@ -130,10 +130,9 @@ pending list.
      - Effect
    * - Plate charge is larger than the plan's estimate of 10 to 16 percent on
        the lower pump's port current
-     - At (2, 4/3), C = 100 pF, 1 MHz and alpha = 0.8 percent the solar port
-       draws 3.1 times I_L in the plan's chain order, against 2.2 in the plan.
-       The tool's chain order brings it to 2.45, with the upper thirds stage
-       next to ground
+     - In the run of section 3 the solar port draws 2.45 times I_L at the
+       design pair, 22 percent above the ratio of 2, even with the chain order
+       that the tool chose for least plate loss. The plan expected 2.2
    * - No pair meets the 15 percent design window at tt
      - The design pair is taken within the specification's impedance rows,
        and the margin for the corners that the window was to keep is not
