@@ -10,8 +10,9 @@ Measured cost of CI
 1 Runs
 ======
 
-Every figure below was measured on commit df56108 on the development
-machine, which has 8 cores. The runs are named in the table that follows.
+Every figure below was measured on the development machine, which has 8
+cores, on commit df56108 unless its run says otherwise. The runs are named in
+the table that follows.
 
 .. list-table::
    :header-rows: 1
@@ -26,6 +27,8 @@ machine, which has 8 cores. The runs are named in the table that follows.
      - ``signoff run signoff/harvester.toml --only spec`` alone, after B
    * - D
      - ``ngspice -b`` on the deck that run A wrote for one phases run of the extracted phase_gen, at each corner, on one thread
+   * - E
+     - ``bash .ci/run`` on a clean clone of commit 6462728, with the sizing tool and its tests, timed by the shell
 
 2 Results
 =========
@@ -60,6 +63,14 @@ added.
      - 8 s
      - not timed alone
      - A
+   * - ``.ci/run`` whole, with the sizing tool
+     - 4 min 21 s
+     - 26.5
+     - E
+   * - pytest, 332 tests and 5 listed misses
+     - 47 s
+     - not timed alone
+     - E
 
 One phases run simulates 9 us of the extracted phase_gen, 36 devices and 130
 wiring capacitors, in 3.9 s at tt and at ss_cold and in 4.5 s at ff_hot (run
@@ -72,7 +83,8 @@ start-up, extraction of the deck and the post script.
 ====================
 
 The plan budgets 8 core-minutes for the 90 runs of the phases row, which run
-C meets at 8.8 core-minutes with its three nominal runs included. On a
+C takes 8.8 core-minutes for, with its three nominal runs included. pytest
+takes under one core-minute of its budget of 3 in run E. On a
 machine of 2 cores the whole ``signoff run`` of run B takes about 8 minutes,
 within the 60 minutes of CI. The benches of the other rows are not built, so
 the total against the plan's 93 core-minutes is not known yet.
