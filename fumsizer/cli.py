@@ -166,13 +166,15 @@ def size_command(description, output, limits, tables, capacitances, frequencies)
                 raise click.BadParameter(f"{text!r} holds a value that is not positive", param_hint=f"--{name}")
             choices = dataclasses.replace(choices, **{name: values})
     try:
+        report.refuse_foreign(Path(output))
         layout = topology.read(description)
         multipliers.table(layout)
         corners, rows = sizing.read_specification(limits)
         designer = sizing.Designer(layout, devices.DeviceTables.load(tables), corners, rows, choices)
         result = sizing.size(designer, progress)
         report.write(result, designer, description, output)
-    except (topology.TopologyError, sizing.SizingError, devices.DeviceError, model.ModelError) as error:
+    except (topology.TopologyError, sizing.SizingError, devices.DeviceError, model.ModelError,
+            report.OutputError) as error:
         fail(error)
     design = result.design
     click.echo(f"design pair {report.pair_text(design.pair)}, optimal pair {report.pair_text(result.optimal_pair)}, "

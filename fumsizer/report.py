@@ -285,9 +285,33 @@ def plot_losses(result, path):
 # Writing
 # ----------------------------------------------------------------------------
 
+OUTPUTS = {"sizing.json", "report.md", "power_pairs.png", "loss_frequency.png"}
+
+
+class OutputError(ValueError):
+    """An output folder that holds something other than an earlier sizing."""
+
+
+def refuse_foreign(output):
+    """Refuse to replace a folder unless it is empty or an earlier sizing's.
+
+    The results replace the whole folder, so a folder such as the project's
+    root or build/ given by mistake must not be taken for an old result.
+    """
+    if not output.exists():
+        return
+    if not output.is_dir():
+        raise OutputError(f"{output} exists and is not a folder")
+    found = {entry.name for entry in output.iterdir()}
+    if found and not found <= OUTPUTS:
+        raise OutputError(f"{output} holds {', '.join(sorted(found - OUTPUTS))}, which no sizing wrote; "
+                          "give an empty or new folder")
+
+
 def write(result, designer, topology_path, output):
     """Write sizing.json, report.md and the plots into output, whole or not at all."""
     output = Path(output)
+    refuse_foreign(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix=f".{output.name}.", dir=output.parent))
     try:

@@ -151,16 +151,19 @@ def run_size(arguments):
         left = sorted(os.listdir("."))
         files = sorted(os.listdir("out")) if os.path.isdir("out") else []
         data = json.loads(Path("out/sizing.json").read_text()) if "sizing.json" in files else None
-    return result, left, files, data
+        text = Path("out/report.md").read_text() if "report.md" in files else ""
+    return result, left, files, data, text
 
 
 def test_size_command_writes_the_report():
-    result, left, files, data = run_size([str(PROOF), "-o", "out", "--limits", str(LIMITS),
+    result, left, files, data, report_text = run_size([str(PROOF), "-o", "out", "--limits", str(LIMITS),
                                           "--capacitances", "100p", "--frequencies", "1meg"])
     assert result.exit_code == 0, result.output
     assert left == ["out"]
     assert files == ["loss_frequency.png", "power_pairs.png", "report.md", "sizing.json"]
     assert data["design_pair"]["pair"] == ["2", "4/3"]
+    headings = [line for line in report_text.splitlines() if line.startswith("## ")]
+    assert [heading.split()[1] for heading in headings] == [str(k) for k in range(1, 9)]
 
 
 @pytest.mark.parametrize("arguments, words", [
@@ -171,7 +174,73 @@ def test_size_command_writes_the_report():
      "no_such_table.tsv"),
 ])
 def test_size_command_bad_input_writes_nothing(arguments, words):
-    result, left, files, _ = run_size(arguments)
+    result, left, files, _, _ = run_size(arguments)
     assert result.exit_code != 0
     assert words in result.output
     assert left == [] and files == []
+
+
+# ----------------------------------------------------------------------------
+# Figures worked by hand
+# ----------------------------------------------------------------------------
+
+def test_mim_side_and_plate_ratio_by_hand():
+    # 100 pF at 2 fF/um2 with 0.15 um added to each side: sqrt(5e4) - 0.15 =
+    # 223.457 um. Metal3 over substrate at 12.37 aF/um2 and 41 aF/um of edge:
+    # (12.37e-18 x 223.457^2 + 41e-18 x 4 x 223.457) / 100 pF = 0.654 percent.
+    choices = sizing.Choices()
+    assert sizing.mim_side(100e-12, choices) == pytest.approx(223.457, abs=1e-3)
+    assert sizing.plate_alpha(100e-12, choices) == pytest.approx(0.00654, rel=2e-3)
+
+
+def test_input_capacitor_by_hand():
+    # (15 uA)^2 / (2 x 1 MHz x 0.03 x 4.5 uW) = 833.3 pF, whose loss
+    # (15 uA)^2 / (2 x 833.3 pF x 1 MHz) = 135 nW is 3 percent of 4.5 uW.
+    c_in = sizing.input_capacitance(15e-6, 4.5e-6, 1e6, 0.03)
+    assert c_in == pytest.approx(833.33e-12, rel=1e-4)
+    assert losses.input_capacitor_loss(15e-6, c_in, 1e6) == pytest.approx(135e-9, rel=1e-6)
+
+
+def test_gate_capacitance_and_leakage_by_hand(designer):
+    tables = designer.tables
+    plain = sizing.SizedSwitch(switch_at(0.1), "solar", "nfet_01v8", 0.15, False, 1e3, 2.0)
+    boosted = sizing.SizedSwitch(switch_at(0.9), "piezo", "nfet_01v8", 0.15, True, 1e3, 3.0)
+    unit = tables.gate_capacitance("nfet_01v8", 0.15, "ff_hot")
+    # 2 um plain plus 3 um with a boost capacitor as large as its gate
+    assert sizing.gate_capacitance([plain, boosted], tables, "ff_hot", designer.choices) == pytest.approx(8 * unit)
+    leak = tables.leakage("nfet_01v8", 0.15, "ff_hot")
+    assert sizing.switch_leakage([plain, boosted], tables, "ff_hot", 1.95) == pytest.approx(5 * leak * 1.95)
+
+
+def test_reference_point(designer):
+    # I_L near 6.4 uA at the optimum needs C f >= 9 x 6.4 uA / 0.64 V = 90 uS,
+    # the least capacitance of the grid that reaches it at 1 MHz being 100 pF.
+    assert sizing.reference_point(designer) == (100e-12, 1e6)
+
+
+def test_budget_power_by_hand(designer):
+    result = sizing.size(designer)
+    total = sum(value for _, value, _ in result.budget)
+    assert result.budget_power == pytest.approx(total * 1.95 ** 2 * 1e6 + 0.1e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("solar, expected", [(16.5e3, True), (16.49e3, False), (27.5e3, True), (27.51e3, False)])
+def test_specification_rows_just_past(designer, solar, expected):
+    point = dataclasses.make_dataclass("Point", ["input_resistances"])((solar, 96e3))
+    evaluation = dataclasses.make_dataclass("Evaluation", ["point"])(point)
+    assert designer.in_limits(evaluation) is expected
+
+
+# ----------------------------------------------------------------------------
+# Output folder
+# ----------------------------------------------------------------------------
+
+def test_size_refuses_a_foreign_folder():
+    runner = CliRunner()
+    with runner.isolated_filesystem():
+        os.mkdir("out")
+        Path("out/notes.txt").write_text("keep me\n")
+        result = runner.invoke(main, ["size", str(PROOF), "-o", "out", "--limits", str(LIMITS)])
+        assert result.exit_code != 0
+        assert "notes.txt, which no sizing wrote" in result.output
+        assert Path("out/notes.txt").read_text() == "keep me\n"
