@@ -39,7 +39,13 @@ a test holds on every capacitor of the pair (8/3, 4/3).
 
 The port charges are linear in the load charge and the plate charges, and
 the steps are linear in the port voltages, so the tool solves each network
-once for unit inputs and iterates the operating point on those maps.
+once for unit inputs, in one exact elimination, and reuses the maps at every
+operating point. With the load current given, the port voltages and currents
+are affine in it, and the power drawn less the plate and input-capacitor
+losses is quadratic in it. The operating point is therefore the greater root
+of one quadratic equation, the balance of that power against the load and
+the output resistance. A test holds the root against a damped fixed-point
+iteration at three pairs.
 
 2.2 Checks of the plate charge
 ------------------------------
@@ -60,11 +66,13 @@ The plate charge was held against two independent references, listed below.
      - Without plates the charge ratios agree within 2e-11. Fed the plate
        steps that the transient shows, the model's port charges agree within
        3e-7. With the model's own steps the plate term reads 8 to 15 percent
-       high, since the plate charge itself discharges the capacitors below it
-       and shortens the steps
+       high at 0.3 uA with 100 pF at 1 MHz, since the plate charge itself
+       discharges the capacitors below it and shortens the steps. The design
+       point has not been measured this way
 
-The model therefore overstates the plate charge by about a tenth, which errs
-toward a lower predicted solar impedance.
+At that light load the model overstates the plate charge by about a tenth,
+which errs toward a lower predicted solar impedance. The figure does not
+carry to the design point, whose load current is twenty times higher.
 
 2.3 Switches and other losses
 -----------------------------

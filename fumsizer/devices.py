@@ -423,6 +423,8 @@ class DeviceTables:
         self.path = path
         self._corners = corners         # name -> Corner, in file order
         self._values = values           # (corner, device, length, quantity, node) -> value
+        self._keys = {}                 # (device, length, corner) as asked -> checked key
+        self._logarithms = {}           # (corner, device, length) -> log resistance at each node
 
     # ------------------------------------------------------------------------
     # Reading
@@ -541,6 +543,15 @@ class DeviceTables:
         return self._corners[name]
 
     def _key(self, device, length, corner):
+        try:
+            return self._keys[device, length, corner]
+        except (KeyError, TypeError):
+            pass
+        key = self._checked_key(device, length, corner)
+        self._keys[device, length, corner] = key
+        return key
+
+    def _checked_key(self, device, length, corner):
         self.corner(corner)
         if device not in DEVICES:
             raise DeviceError(f"{self.path}: unknown device {device!r} (tables hold {', '.join(DEVICES)})")
@@ -564,10 +575,13 @@ class DeviceTables:
         if not NODES_V[0] <= voltage <= NODES_V[-1]:
             raise DeviceError(f"{self.path}: node voltage {node_voltage!r} V is outside the table "
                               f"({NODES_V[0]:g} V to {NODES_V[-1]:g} V)")
+        logarithms = self._logarithms.get((corner, device, length))
+        if logarithms is None:
+            logarithms = [math.log(self._values[corner, device, length, RESISTANCE, node]) for node in NODES_V]
+            self._logarithms[corner, device, length] = logarithms
         index = min(bisect.bisect_right(NODES_V, voltage) - 1, len(NODES_V) - 2)
         low, high = NODES_V[index], NODES_V[index + 1]
-        below = math.log(self._values[corner, device, length, RESISTANCE, low])
-        above = math.log(self._values[corner, device, length, RESISTANCE, high])
+        below, above = logarithms[index], logarithms[index + 1]
         return math.exp(below + (voltage - low) / (high - low) * (above - below))
 
     def gate_capacitance(self, device, length, corner):

@@ -8,7 +8,7 @@ from fractions import Fraction
 
 import numpy as np
 
-from fumsizer.multipliers import charge_flow, solve
+from fumsizer.multipliers import charge_flow, charge_flows, solve
 from fumsizer.topology import CHARGE, DISCHARGE, GROUND, OUTPUT
 
 # Terminal of each flying capacitor that faces the substrate
@@ -81,8 +81,8 @@ def plate_steps(network, nodes, bottom=BOTTOM):
 # Plate charge
 # ----------------------------------------------------------------------------
 
-def plate_flow(network, output_charge, steps, plate_capacitance, bottom=BOTTOM):
-    """Port charges of one cycle with each plate's charge to the substrate included.
+def plate_injections(network, steps, plate_capacitance, bottom=BOTTOM):
+    """Charge that each plate's capacitance to the substrate draws from its nodes.
 
     A plate lifted by dV in the discharge phase takes plate_capacitance * dV
     from its node there and gives it back to its node in the charge phase.
@@ -97,7 +97,12 @@ def plate_flow(network, output_charge, steps, plate_capacitance, bottom=BOTTOM):
             injections[high] = injections.get(high, 0) + charge
         if low[1] != GROUND:
             injections[low] = injections.get(low, 0) - charge
-    return charge_flow(network, output_charge, injections)
+    return injections
+
+
+def plate_flow(network, output_charge, steps, plate_capacitance, bottom=BOTTOM):
+    """Port charges of one cycle with each plate's charge to the substrate included."""
+    return charge_flow(network, output_charge, plate_injections(network, steps, plate_capacitance, bottom))
 
 
 def plate_loss(steps, plate_capacitance, frequency):
@@ -126,14 +131,15 @@ class Switch:
     potential: float        # node potential in volts
 
 
-def switches(network, nodes):
+def switches(network, nodes, multipliers=None):
     """The switches that close in each phase, each with the charge it carries.
 
     A capacitor terminal on a rail or port has its own switch to it. The
     terminals that meet at an inner node join the one that carries the most
-    charge, each through a switch of its own.
+    charge, each through a switch of its own. multipliers are the network's
+    exact charge multipliers, solved here when not given.
     """
-    multipliers = solve(network).multipliers
+    multipliers = multipliers if multipliers is not None else solve(network).multipliers
     found = []
     for phase_name, phase in network.phases():
         members = {}
@@ -161,37 +167,72 @@ def fsl_resistance(chosen):
 # ----------------------------------------------------------------------------
 
 class NetworkModel:
-    """Port charges and plate steps of one network as linear maps.
+    """Port charges, plate steps, node potentials and switches of one network.
 
-    Plate steps are linear in the port voltages and port charges are linear
-    in the output charge and the plate charges, so both are found once by
-    solving the network for unit inputs.
+    Plate steps and node potentials are linear in the port voltages and port
+    charges are linear in the output charge and the plate charges, so all are
+    found once, by one exact elimination for the unit inputs, and reused at
+    every operating point.
     """
 
     def __init__(self, network, port_names, bottom=BOTTOM):
         self.network = network
         self.port_names = list(port_names)
-        base = charge_flow(network)
-        self.ratios = np.array([float(base.ports[name]) for name in self.port_names])
-        self.multipliers = {c: abs(float(base.charges[(DISCHARGE, c)])) for _, c in base.charges}
-        columns = []
+
+        # Node potentials for a unit voltage on each port
+        units = []
         for name in self.port_names:
             unit = {other: (1.0 if other == name else 0.0) for other in self.port_names}
-            nodes, _ = potentials(network, unit)
-            columns.append(plate_steps(network, nodes, bottom))
+            units.append(potentials(network, unit)[0])
+        self.node_maps = {phase: {node: [unit[phase][node] for unit in units] for node in units[0][phase]}
+                          for phase in units[0]} if units else {}
+        columns = [plate_steps(network, nodes, bottom) for nodes in units]
         self.capacitors = sorted(columns[0])
         self.steps = np.array([[column[c] for column in columns] for c in self.capacitors])
-        gains = []
-        for capacitor in self.capacitors:
-            flow = plate_flow(network, 0, {capacitor: 1}, 1, bottom)
-            gains.append([float(flow.ports[name]) for name in self.port_names])
+
+        # Output charge and a unit plate charge on each capacitor
+        cases = [(Fraction(1), None)]
+        cases += [(0, plate_injections(network, {capacitor: 1}, 1, bottom)) for capacitor in self.capacitors]
+        base, *plates = charge_flows(network, cases)
+        self.exact_multipliers = {c: abs(base.charges[(DISCHARGE, c)]) for _, c in base.charges}
+        self.ratios = np.array([float(base.ports[name]) for name in self.port_names])
+        self.multipliers = {c: float(value) for c, value in self.exact_multipliers.items()}
+        gains = [[float(flow.ports[name]) for name in self.port_names] for flow in plates]
         self.gains = np.array(gains).T if gains else np.zeros((len(self.port_names), 0))
+
+        # Port charge per volt of port voltage, and the plates' sum of squared steps
+        self.coupling = self.gains @ self.steps if self.capacitors else np.zeros((len(self.port_names),) * 2)
+        self.step_squares = self.steps.T @ self.steps if self.capacitors else np.zeros((len(self.port_names),) * 2)
+
+        # The same maps as plain floats, since numpy's call overhead dominates at two ports
+        self.ratio_list = self.ratios.tolist()
+        self.step_list = self.steps.tolist()
+        self.coupling_list = self.coupling.tolist()
+        self.step_square_list = self.step_squares.tolist()
+
+        # Switch places, solved once; their potentials follow the port voltages
+        zero = {phase: {node: 0.0 for node in nodes} for phase, nodes in self.node_maps.items()}
+        self.places = [(item.phase, item.node, item.capacitor, item.multiplier)
+                       for item in switches(network, zero, self.exact_multipliers)]
 
     def plate_steps(self, port_voltages):
         return self.steps @ np.asarray(port_voltages, dtype=float)
 
     def port_charges(self, output_charge, port_voltages, plate_capacitance):
         return self.ratios * output_charge + self.gains @ (plate_capacitance * self.plate_steps(port_voltages))
+
+    def node_potentials(self, port_voltages):
+        """Node potentials of both phases at the given port voltages, as potentials gives them."""
+        voltages = [float(v) for v in port_voltages]
+        return {phase: {node: sum(c * v for c, v in zip(coefficients, voltages))
+                        for node, coefficients in nodes.items()}
+                for phase, nodes in self.node_maps.items()}
+
+    def switches(self, port_voltages):
+        """The switches of the network at the given port voltages, as switches gives them."""
+        nodes = self.node_potentials(port_voltages)
+        return [Switch(phase, node, capacitor, multiplier, nodes[phase][node])
+                for phase, node, capacitor, multiplier in self.places]
 
 
 # ----------------------------------------------------------------------------
@@ -219,13 +260,91 @@ class FullPoint:
     plate_steps: dict = field(default_factory=dict)
 
 
+def solve_small(matrix, sides):
+    """Solutions of a small dense system for each right-hand side, or None where it is singular."""
+    count = len(matrix)
+    rows = [list(row) + [side[k] for side in sides] for k, row in enumerate(matrix)]
+    for col in range(count):
+        pivot = max(range(col, count), key=lambda r: abs(rows[r][col]))
+        if rows[pivot][col] == 0:
+            return None
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        lead = rows[col][col]
+        rows[col] = [value / lead for value in rows[col]]
+        for r in range(count):
+            if r != col and rows[r][col] != 0:
+                factor = rows[r][col]
+                rows[r] = [a - factor * b for a, b in zip(rows[r], rows[col])]
+    return [[rows[k][count + case] for k in range(count)] for case in range(len(sides))]
+
+
+def balance(linear, open_circuit, source, input_capacitances, load_resistance, frequency, plate_capacitance,
+            output_resistance):
+    """Load current, port voltages, plate loss and input-capacitor loss of the operating point.
+
+    With the load current I given, the port voltages solve a linear system, so
+    they and the port currents are affine in I. The power drawn, the plate
+    loss and the input-capacitor loss are then quadratic in I, and the balance
+    of the power drawn less those losses against I^2 (R_L + R_OUT) is a
+    quadratic equation. Of its roots the greater whose port voltages and
+    currents are all positive is taken, the lesser lying near zero load.
+    Returns the load current, port voltages and currents, plate loss and
+    input-capacitor loss.
+    """
+    ports = range(len(open_circuit))
+    ratios, coupling, squares = linear.ratio_list, linear.coupling_list, linear.step_square_list
+    drive = plate_capacitance * frequency
+    system = [[(k == j) + source[k] * drive * coupling[k][j] for j in ports] for k in ports]
+    solved = solve_small(system, [open_circuit, [source[j] * ratios[j] for j in ports]])
+    if solved is None:
+        raise LossError(f"{linear.network.label}: the plate charge leaves the port voltages undetermined")
+
+    # Port voltages v0 - v1 I and currents i0 + i1 I
+    v0, v1 = solved
+    i0 = [drive * sum(coupling[k][j] * v0[j] for j in ports) for k in ports]
+    i1 = [ratios[k] - drive * sum(coupling[k][j] * v1[j] for j in ports) for k in ports]
+
+    def form(a, b):
+        return sum(a[j] * squares[j][k] * b[k] for j in ports for k in ports)
+
+    # Balance h0 + h1 I + h2 I^2 = 0
+    inputs = [1 / (2 * c * frequency) for c in input_capacitances]
+    h0 = (sum(v0[k] * i0[k] for k in ports) - drive * form(v0, v0)
+          - sum(inputs[k] * i0[k] ** 2 for k in ports))
+    h1 = (sum(v0[k] * i1[k] - v1[k] * i0[k] for k in ports) + 2 * drive * form(v0, v1)
+          - sum(2 * inputs[k] * i0[k] * i1[k] for k in ports))
+    h2 = (-sum(v1[k] * i1[k] for k in ports) - drive * form(v1, v1)
+          - sum(inputs[k] * i1[k] ** 2 for k in ports) - output_resistance - load_resistance)
+    discriminant = h1 * h1 - 4 * h2 * h0
+    if h2 >= 0 or discriminant < 0:
+        raise LossError(f"{linear.network.label}: the losses exceed the power drawn at every load current")
+    roots = sorted({(-h1 - math.sqrt(discriminant)) / (2 * h2), (-h1 + math.sqrt(discriminant)) / (2 * h2)},
+                   reverse=True)
+
+    reason = "no load current above zero balances the power"
+    for load_current in roots:
+        port_voltages = [v0[k] - v1[k] * load_current for k in ports]
+        port_currents = [i0[k] + i1[k] * load_current for k in ports]
+        if load_current <= 0:
+            continue
+        if min(port_voltages) <= 0:
+            reason = f"a port collapses below 0 V at {load_current * 1e6:.4g} uA out"
+            continue
+        if min(port_currents) <= 0:
+            reason = f"a port delivers no current at {load_current * 1e6:.4g} uA out"
+            continue
+        plate = drive * form(port_voltages, port_voltages)
+        input_loss = sum(input_capacitor_loss(i, c, frequency) for i, c in zip(port_currents, input_capacitances))
+        return load_current, port_voltages, port_currents, plate, input_loss
+    raise LossError(f"{linear.network.label}: {reason}")
+
+
 def full_point(network, pumps, ratios, load_resistance, capacitance, frequency, alpha,
-               input_capacitances, fsl_resistances, quiescent_power=0.0, iterations=400, tolerance=1e-10,
-               linear=None):
+               input_capacitances, fsl_resistances, quiescent_power=0.0, linear=None):
     """Operating point with plate charge, switch resistance and input-capacitor loss.
 
-    pumps are the Pump entries in port order. The output voltage is iterated
-    until the power drawn from the ports, less every loss, is the load power.
+    pumps are the Pump entries in port order. The load current is the one at
+    which the power drawn from the ports, less every loss, is the load power.
     With alpha = 0, infinite input capacitance and no switch resistance this
     is the published model.
     """
@@ -237,56 +356,32 @@ def full_point(network, pumps, ratios, load_resistance, capacitance, frequency, 
         ssl.append(squares / (capacitance * frequency))
     output_resistance = [math.hypot(a, b) for a, b in zip(ssl, fsl_resistances)]
     plate_capacitance = alpha * capacitance
-    open_circuit = np.array([pump.open_circuit for pump in pumps])
-    source = np.array([pump.resistance for pump in pumps])
+    open_circuit = [float(pump.open_circuit) for pump in pumps]
+    source = [float(pump.resistance) for pump in pumps]
+    input_capacitances = [float(c) for c in input_capacitances]
 
-    port_voltages = open_circuit / 2
-    output_voltage = float(np.dot(linear.ratios, port_voltages)) / 2
-    for _ in range(iterations):
-        load_current = output_voltage / load_resistance
-        port_currents = linear.port_charges(load_current / frequency, port_voltages, plate_capacitance) * frequency
-        if np.any(port_currents <= 0):
-            raise LossError(f"{network.label}: a port delivers no current at {output_voltage:.4g} V out")
-        steps = linear.plate_steps(port_voltages)
-
-        # Port voltages and output both move half a step, since a full step
-        # lets the plate charge and the port voltages swing
-        drawn_down = open_circuit - port_currents * source
-        if np.any(drawn_down <= 0):
-            raise LossError(f"{network.label}: a port collapses below 0 V")
-        losses = {
-            "charge redistribution": load_current ** 2 * sum(ssl),
-            "switch conduction": load_current ** 2 * sum(o - s for o, s in zip(output_resistance, ssl)),
-            "bottom plate": plate_capacitance * float(np.dot(steps, steps)) * frequency,
-            "input capacitors": sum(input_capacitor_loss(i, c, frequency)
-                                    for i, c in zip(port_currents, input_capacitances)),
-        }
-        drawn = float(np.dot(port_voltages, port_currents))
-        net = drawn - losses["bottom plate"] - losses["input capacitors"]
-        updated = net / load_current - load_current * sum(output_resistance)
-        if updated <= 0:
-            raise LossError(f"{network.label}: the losses exceed the power drawn")
-        change = max(abs(updated - output_voltage) / updated, float(np.max(np.abs(drawn_down - port_voltages) / drawn_down)))
-        output_voltage = 0.5 * (output_voltage + updated)
-        port_voltages = 0.5 * (port_voltages + drawn_down)
-        if change < tolerance:
-            break
-    else:
-        raise LossError(f"{network.label}: the output voltage did not settle in {iterations} iterations")
-
-    load_current = output_voltage / load_resistance
-    port_currents = linear.port_charges(load_current / frequency, port_voltages, plate_capacitance) * frequency
+    load_current, port_voltages, port_currents, plate, inputs = balance(
+        linear, open_circuit, source, input_capacitances, load_resistance, frequency, plate_capacitance,
+        sum(output_resistance))
+    output_voltage = load_current * load_resistance
+    losses = {
+        "charge redistribution": load_current ** 2 * sum(ssl),
+        "switch conduction": load_current ** 2 * sum(o - s for o, s in zip(output_resistance, ssl)),
+        "bottom plate": plate,
+        "input capacitors": inputs,
+    }
     output_power = output_voltage * load_current
-    input_powers = tuple(float(v * i) for v, i in zip(port_voltages, port_currents))
+    input_powers = tuple(v * i for v, i in zip(port_voltages, port_currents))
     available = tuple(pump.open_circuit ** 2 / (4 * pump.resistance) for pump in pumps)
+    steps = [sum(row[k] * port_voltages[k] for k in range(len(port_voltages))) for row in linear.step_list]
     return FullPoint(
         ratios=tuple(ratios), load_current=load_current, output_voltage=output_voltage, output_power=output_power,
-        port_voltages=tuple(float(v) for v in port_voltages), port_currents=tuple(float(i) for i in port_currents),
-        charge_ratios=tuple(float(i) / load_current for i in port_currents),
-        input_resistances=tuple(float(v / i) for v, i in zip(port_voltages, port_currents)),
+        port_voltages=tuple(port_voltages), port_currents=tuple(port_currents),
+        charge_ratios=tuple(i / load_current for i in port_currents),
+        input_resistances=tuple(v / i for v, i in zip(port_voltages, port_currents)),
         input_powers=input_powers, available_powers=available,
         ssl_resistances=tuple(ssl), fsl_resistances=tuple(fsl_resistances), losses=losses,
         quiescent_power=quiescent_power,
         conversion_efficiency=100 * output_power / (sum(input_powers) + quiescent_power),
         end_to_end_efficiency=100 * output_power / (sum(available) + quiescent_power),
-        plate_steps=dict(zip(linear.capacitors, (float(x) for x in linear.plate_steps(port_voltages)))))
+        plate_steps=dict(zip(linear.capacitors, steps)))

@@ -57,53 +57,82 @@ def charge_flow(network, output_charge=Fraction(1), injections=None):
     (phase, node) to charge drawn out of that node by elements outside the
     network, such as a plate's capacitance to the substrate.
     """
-    injections = injections or {}
+    return charge_flows(network, [(output_charge, injections)])[0]
+
+
+def charge_flows(network, cases):
+    """charge_flow for each (output_charge, injections) case, in one elimination.
+
+    The cases share the network's equations and differ only in their right-hand
+    sides, so the exact elimination, the costly part, runs once for all.
+    """
+    # A capacitor's discharge-phase charge is minus its charge-phase charge,
+    # so one unknown a capacitor carries both phases
     capacitors = sorted(set(network.charge.capacitors) | set(network.discharge.capacitors))
     ports = sorted(network.charge.ports)
-    unknowns = [("charge", c) for c in capacitors] + [("discharge", c) for c in capacitors] + [("port", p) for p in ports]
+    unknowns = [("capacitor", c) for c in capacitors] + [("port", p) for p in ports]
     column = {unknown: index for index, unknown in enumerate(unknowns)}
-    rows = []
+    rows, constants = [], []
 
-    def equation(terms, constant=Fraction(0)):
-        row = [Fraction(0)] * (len(unknowns) + 1)
+    def equation(terms, constant=None):
+        row = [Fraction(0)] * len(unknowns)
         for unknown, coefficient in terms:
             row[column[unknown]] += coefficient
-        row[-1] = constant
         rows.append(row)
+        constants.append(constant or {})
 
     for phase_name, phase in network.phases():
+        sign = 1 if phase_name == "charge" else -1
         nodes = {}
         for capacitor in capacitors:
             if capacitor not in phase.capacitors:
-                equation([((phase_name, capacitor), 1)])
+                equation([(("capacitor", capacitor), 1)])
                 continue
             plus, minus = phase.capacitors[capacitor]
-            nodes.setdefault(plus, []).append(((phase_name, capacitor), -1))
-            nodes.setdefault(minus, []).append(((phase_name, capacitor), 1))
+            nodes.setdefault(plus, []).append((("capacitor", capacitor), -sign))
+            nodes.setdefault(minus, []).append((("capacitor", capacitor), sign))
         for port, node in phase.ports.items():
             nodes.setdefault(node, []).append((("port", port), 1))
-        constants = {}
         if phase.output:
             nodes.setdefault(phase.output, [])
-            constants[phase.output] = Fraction(output_charge)
-        for (injected_phase, node), charge in injections.items():
-            if injected_phase == phase_name:
-                if node not in nodes:
-                    raise TopologyError(f"{network.label}: no node {node} in the {phase_name} phase")
-                constants[node] = constants.get(node, Fraction(0)) + Fraction(charge)
         for node, terms in nodes.items():
             if node != GROUND:
-                equation(terms, constants.get(node, Fraction(0)))
-    for capacitor in capacitors:
-        equation([(("charge", capacitor), 1), (("discharge", capacitor), 1)])
+                equation(terms, {"phase": phase_name, "node": node, "output": node == phase.output})
 
-    values = eliminate(rows, len(unknowns), network.label, unknowns)
-    charges = {(phase, c): values[column[(phase, c)]] for phase in ("charge", "discharge") for c in capacitors}
-    return Flow(charges, {p: values[column[("port", p)]] for p in ports})
+    # Right-hand side of each case
+    sides = []
+    for output_charge, injections in cases:
+        injections = injections or {}
+        for (injected_phase, node), charge in injections.items():
+            if node != GROUND and not any(place.get("phase") == injected_phase and place.get("node") == node for place in constants):
+                raise TopologyError(f"{network.label}: no node {node} in the {injected_phase} phase")
+        side = []
+        for place in constants:
+            value = Fraction(0)
+            if place.get("output"):
+                value += Fraction(output_charge)
+            if place:
+                value += sum((Fraction(charge) for (injected_phase, node), charge in injections.items()
+                              if injected_phase == place["phase"] and node == place["node"]), Fraction(0))
+            side.append(value)
+        sides.append(side)
+
+    solutions = eliminate([row + [side[r] for side in sides] for r, row in enumerate(rows)],
+                          len(unknowns), network.label, unknowns)
+    flows = []
+    for values in solutions:
+        charges = {("charge", c): values[column[("capacitor", c)]] for c in capacitors}
+        charges |= {("discharge", c): -values[column[("capacitor", c)]] for c in capacitors}
+        flows.append(Flow(charges, {p: values[column[("port", p)]] for p in ports}))
+    return flows
 
 
 def eliminate(rows, count, label, unknowns):
-    """Gauss-Jordan elimination over fractions; refuses an inconsistent or open system."""
+    """Gauss-Jordan elimination over fractions; refuses an inconsistent or open system.
+
+    Each row holds count coefficients and then one constant for each case.
+    Returns the values of the unknowns for each case.
+    """
     rows = [row[:] for row in rows]
     pivots, rank = [], 0
     for col in range(count):
@@ -116,21 +145,24 @@ def eliminate(rows, count, label, unknowns):
         for r in range(len(rows)):
             if r != rank and rows[r][col] != 0:
                 factor = rows[r][col]
-                rows[r] = [a - factor * b for a, b in zip(rows[r], rows[rank])]
+                rows[r] = [a - factor * b if b else a for a, b in zip(rows[r], rows[rank])]
         pivots.append(col)
         rank += 1
     for row in rows[rank:]:
-        if row[-1] != 0:
+        if any(value != 0 for value in row[count:]):
             raise TopologyError(f"{label}: no charge path to the output")
     if rank < count:
         free = [unknowns[col] for col in range(count) if col not in pivots]
-        names = ", ".join(f"{name} in the {phase} phase" if phase != "port" else f"the {name} port"
-                          for phase, name in free)
+        names = ", ".join(f"the charge of {name}" if kind == "capacitor" else f"the {name} port"
+                          for kind, name in free)
         raise TopologyError(f"{label}: charge conservation leaves {names} undetermined")
-    values = [Fraction(0)] * count
-    for r, col in enumerate(pivots):
-        values[col] = rows[r][-1]
-    return values
+    solutions = []
+    for case in range(count, len(rows[0]) if rows else count):
+        values = [Fraction(0)] * count
+        for r, col in enumerate(pivots):
+            values[col] = rows[r][case]
+        solutions.append(values)
+    return solutions
 
 
 # ----------------------------------------------------------------------------

@@ -162,15 +162,35 @@ class SizedSwitch:
         return self.resistivity / self.width
 
 
-def choose_device(tables, switch, choices, corners, frequency, lengths):
+def device_merits(tables, choices, corners, frequency, lengths):
+    """Gate energy and leakage a cycle of each device, length and gate drive, per ohm um to the half.
+
+    A candidate's merit is this figure times the square root of its
+    resistance per width, which is its gate and leakage power at a fixed
+    resistance.
+    """
+    hot = corners[choices.energy_corner]
+    merits = {}
+    for device in DEVICES:
+        for length in lengths:
+            for bootstrapped in (False, True):
+                gate = (tables.gate_capacitance(device, length, choices.energy_corner)
+                        * (1 + choices.bootstrap_overhead * bootstrapped))
+                leakage = tables.leakage(device, length, choices.energy_corner)
+                merits[device, length, bootstrapped] = gate * hot.vdd ** 2 * frequency + leakage * hot.vdd
+    return merits
+
+
+def choose_device(tables, switch, choices, corners, frequency, lengths, merits=None):
     """Device, length and gate drive of one switch, for least gate energy and leakage.
 
     A plain NMOS or PMOS serves where its resistance at the resistance corner
     is under the band limit. Elsewhere the switch gets a bootstrapped NMOS
     gate, whose resistance is taken as that of an NMOS with its source at
-    0 V, the body effect of a raised source not modelled.
+    0 V, the body effect of a raised source not modelled. merits are those of
+    device_merits at the same arguments, found here when not given.
     """
-    hot = corners[choices.energy_corner]
+    merits = merits or device_merits(tables, choices, corners, frequency, lengths)
     candidates = []
     for device in DEVICES:
         for length in lengths:
@@ -183,14 +203,7 @@ def choose_device(tables, switch, choices, corners, frequency, lengths):
         for length in lengths:
             resistivity = tables.resistance("nfet_01v8", length, choices.resistance_corner, 0.0)
             candidates.append(("nfet_01v8", length, True, resistivity))
-
-    def merit(candidate):
-        device, length, bootstrapped, resistivity = candidate
-        gate = tables.gate_capacitance(device, length, choices.energy_corner) * (1 + choices.bootstrap_overhead * bootstrapped)
-        leakage = tables.leakage(device, length, choices.energy_corner)
-        return math.sqrt(resistivity) * (gate * hot.vdd ** 2 * frequency + leakage * hot.vdd)
-
-    return least(candidates, key=merit)
+    return least(candidates, key=lambda candidate: math.sqrt(candidate[3]) * merits[candidate[:3]])
 
 
 def size_switches(switches, pump_of, targets, tables, choices, corners, frequency, lengths):
@@ -199,19 +212,21 @@ def size_switches(switches, pump_of, targets, tables, choices, corners, frequenc
     For a fixed R_FSL = 2 sum(rho_i a_i^2 / W_i) the sum of widths is least
     with W_i = lambda a_i sqrt(rho_i), lambda = 2 sum(a_i sqrt(rho_i)) / R_FSL.
     """
-    chosen = []
+    merits = device_merits(tables, choices, corners, frequency, lengths)
+    chosen, found = [], {}
     for switch in switches:
-        device, length, bootstrapped, resistivity = choose_device(tables, switch, choices, corners, frequency, lengths)
-        chosen.append(SizedSwitch(switch, pump_of[switch.capacitor], device, length, bootstrapped, resistivity))
+        if switch.potential not in found:
+            found[switch.potential] = choose_device(tables, switch, choices, corners, frequency, lengths, merits)
+        chosen.append((switch, found[switch.potential]))
     sized = []
     for pump, target in targets.items():
-        members = [item for item in chosen if item.pump == pump]
+        members = [(switch, choice, float(switch.multiplier) * math.sqrt(choice[3]))
+                   for switch, choice in chosen if pump_of[switch.capacitor] == pump]
         if not members:
             continue
-        scale = 2 * sum(float(item.switch.multiplier) * math.sqrt(item.resistivity) for item in members) / target
-        for item in members:
-            width = max(choices.least_width, scale * float(item.switch.multiplier) * math.sqrt(item.resistivity))
-            sized.append(dataclasses.replace(item, width=width))
+        scale = 2 * sum(weight for _, _, weight in members) / target
+        for switch, choice, weight in members:
+            sized.append(SizedSwitch(switch, pump, *choice, max(choices.least_width, scale * weight)))
     return sized
 
 
@@ -289,8 +304,7 @@ class Designer:
 
         first = losses.full_point(network, self.pumps, pair, load, capacitance, frequency, choices.alpha,
                                   unbounded, (0.0,) * len(self.pumps), linear=linear)
-        nodes, _ = losses.potentials(network, dict(zip(self.names, first.port_voltages)))
-        found = losses.switches(network, nodes)
+        found = linear.switches(first.port_voltages)
         targets = {name: choices.fsl_share * ssl for name, ssl in zip(self.names, first.ssl_resistances)}
         try:
             sized = size_switches(found, self.pump_of, targets, self.tables, choices, self.corners, frequency,

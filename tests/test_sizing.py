@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import functools
 import json
 import os
 from fractions import Fraction as F
@@ -125,6 +126,32 @@ def test_size_on_one_point(designer):
     assert 300e-12 < result.output_capacitance < 400e-12
     assert result.ripple <= result.ripple_limit
     assert designer.in_limits(result.design)
+
+
+# ----------------------------------------------------------------------------
+# Design point of the sizing datasheet
+# ----------------------------------------------------------------------------
+
+# The figures of doc/sizing.rst, section 3, as the default grid gave them on
+# commit cbd7c1a, held to their fourth significant figure.
+def test_design_point_of_the_datasheet():
+    corners, rows = sizing.read_specification(LIMITS)
+    designer = sizing.Designer(topology.read(PROOF), devices.DeviceTables.load(TABLES), corners, rows)
+    result = sizing.size(designer)
+    design = result.design.point
+    figure = functools.partial(pytest.approx, rel=5e-4)
+    assert result.capacitance == 125e-12 and result.frequency == figure(758.1e3)
+    assert result.chain == ("solar.integer", "piezo.thirds", "piezo.integer", "solar.thirds")
+    assert result.design.pair == result.optimal_pair == (F(2), F(4, 3))
+    assert not result.design_margin
+    assert design.input_resistances == figure((19.14e3, 112.0e3))
+    assert design.charge_ratios == figure((2.450, 1.363))
+    assert design.output_voltage == figure(1.587) and design.output_power == figure(10.08e-6)
+    assert design.end_to_end_efficiency == figure(72.98) and design.conversion_efficiency == figure(73.36)
+    assert result.design.input_capacitances == figure((1.179e-9, 202.7e-12))
+    assert result.output_capacitance == figure(465.7e-12) and result.ripple == figure(17.32e-3)
+    assert sum(value for _, value, _ in result.budget) == figure(296.8e-15)
+    assert result.budget_power == figure(955.5e-9)
 
 
 # ----------------------------------------------------------------------------
