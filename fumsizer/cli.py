@@ -104,7 +104,11 @@ def model_command(description, capacitance, frequency, pair, quiescent):
         for pump, ratio in zip(pumps, chosen):
             found = next(row for row in rows if row.pump == pump.name and row.ratio == ratio)
             resistances.append(model.pump_resistance_from_multipliers(found.multipliers, capacitance, frequency))
-        point = model.operating_point(chosen, sources, load, resistances, quiescent)
+        try:
+            point = model.operating_point(chosen, sources, load, resistances, quiescent)
+        except model.PullDownError as error:
+            fail(f"{description}: pair ({', '.join(str(r) for r in chosen)}) can't be evaluated, "
+                 f"port {error.port} ({pumps[error.port - 1].name}): {error.detail}")
         table, table_rows, table_columns = model.power_table(sources, load, capacitance, frequency, available)
         peak = model.peak(table, table_rows, table_columns)
     except model.ModelError as error:
@@ -131,8 +135,14 @@ def model_command(description, capacitance, frequency, pair, quiescent):
     click.echo()
     click.echo(f"P_OUT in uW, rows {names[0]}, columns {names[1]}")
     click.echo(f"{'':>6}" + "".join(f"{str(column):>8}" for column in table_columns))
-    for row_ratio, values in zip(table_rows, table):
-        click.echo(f"{str(row_ratio):>6}" + "".join(f"{value * 1e6:8.3f}" for value in values))
+    mark = "--"
+    for row_ratio, values, marks in zip(table_rows, table.data, table.mask):
+        cells = (f"{mark:>8}" if marked else f"{value * 1e6:8.3f}" for value, marked in zip(values, marks))
+        click.echo(f"{str(row_ratio):>6}" + "".join(cells))
+    count = int(table.mask.sum())
+    if count:
+        click.echo(f"{mark} marks a pair at which a pump pulls its stack down, its R_L being negative. "
+                   f"The peak is taken over the pairs left, {table.size - count} of {table.size}.")
 
 
 # ----------------------------------------------------------------------------

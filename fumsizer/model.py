@@ -23,6 +23,15 @@ class ModelError(ValueError):
     """The input lies outside what the model describes."""
 
 
+class PullDownError(ModelError):
+    """A pump pulls its stack down, its port load resistance being negative."""
+
+    def __init__(self, port, detail):
+        super().__init__(f"port {port}: {detail}")
+        self.port = port
+        self.detail = detail
+
+
 # ----------------------------------------------------------------------------
 # Input checks
 # ----------------------------------------------------------------------------
@@ -149,7 +158,8 @@ def operating_point(ratios, sources, load_resistance, pump_resistances,
     """Steady state of the stacked pumps at the given conversion ratios.
 
     output_power is eq. 16 and summed_output_voltage is eq. 19, both
-    evaluated term by term. Efficiencies are in percent.
+    evaluated term by term. Efficiencies are in percent. A port whose R_L of
+    eq. 14 or 15 is negative raises PullDownError.
     """
     sources = _sources(sources)
     ratios = _ports("ratios", ratios, len(sources))
@@ -175,10 +185,11 @@ def operating_point(ratios, sources, load_resistance, pump_resistances,
                  for k in ports]
     for k in ports:
         if port_load[k] < 0:
-            raise ModelError(
-                f"port {k + 1}: R_L = {port_load[k]:.6g} ohm is negative, the pump "
-                f"pulls its stack down (CR V_IN = {thevenin_voltage[k]:.6g} V cannot "
-                f"drive {current:.6g} A through {thevenin_resistance[k]:.6g} ohm)")
+            raise PullDownError(
+                k + 1,
+                f"R_L = {port_load[k]:.6g} ohm is negative, the pump pulls its "
+                f"stack down (CR V_IN = {thevenin_voltage[k]:.6g} V cannot drive "
+                f"{current:.6g} A through {thevenin_resistance[k]:.6g} ohm)")
 
     # Input resistance, eq. 12 and 13
     input_resistance = [(r_cp[k] + port_load[k]) / ratio[k] ** 2 for k in ports]
@@ -319,8 +330,10 @@ def power_table(sources, load_resistance, capacitance, frequency, available_per_
     """P_OUT of eq. 16, with R_CP of eq. 9, at every pair of available ratios.
 
     Returns (table, rows, columns): rows are the ratios of port 1, columns
-    those of port 2. A pair at which a pump pulls its stack down raises
-    ModelError, as operating_point does.
+    those of port 2. The table is a masked array, marked at each pair where
+    a pump pulls its stack down. A marked entry holds NaN and the mask is
+    kept whole even when no pair is marked. A table with every pair marked
+    raises ModelError.
     """
     sources = _sources(sources)
     if len(sources) != 2:
@@ -328,33 +341,52 @@ def power_table(sources, load_resistance, capacitance, frequency, available_per_
     available_per_port = _ports("available ratios per port", available_per_port, 2)
     rows = _ports("available ratios of port 1", available_per_port[0])
     columns = _ports("available ratios of port 2", available_per_port[1])
-    table = np.empty((len(rows), len(columns)))
+    values = np.full((len(rows), len(columns)), np.nan)
+    marked = np.zeros(values.shape, dtype=bool)
     for i, row in enumerate(rows):
         for j, column in enumerate(columns):
-            table[i, j] = series_parallel_point((row, column), sources, load_resistance,
-                                                capacitance, frequency).output_power
-    return table, rows, columns
+            try:
+                values[i, j] = series_parallel_point((row, column), sources, load_resistance,
+                                                     capacitance, frequency).output_power
+            except PullDownError:
+                marked[i, j] = True
+    if marked.all():
+        raise ModelError(f"no pair of the power table has a value, a pump pulls its "
+                         f"stack down at all {marked.size} pairs")
+    return np.ma.masked_array(values, mask=marked, shrink=False), rows, columns
 
 
 def peak(table, rows, columns):
-    """The (row ratio, column ratio) at which the table is greatest."""
+    """The (row ratio, column ratio) at which the table is greatest.
+
+    Masked entries are marked pairs and are passed over. An entry that is
+    not masked must be finite, and at least one entry must be unmasked.
+    """
     try:
-        table = np.asarray(table, dtype=float)
+        values = np.asarray(np.ma.getdata(table), dtype=float)
+        marked = np.asarray(np.ma.getmaskarray(table), dtype=bool)
     except (TypeError, ValueError) as error:
         raise ModelError(f"table is not an array of numbers: {error}")
     rows = tuple(rows)
     columns = tuple(columns)
-    if table.ndim != 2:
-        raise ModelError(f"table has {table.ndim} dimensions, two are needed")
-    if table.size == 0:
+    if values.ndim != 2:
+        raise ModelError(f"table has {values.ndim} dimensions, two are needed")
+    if values.size == 0:
         raise ModelError("table is empty")
-    if table.shape != (len(rows), len(columns)):
-        raise ModelError(f"table of shape {table.shape} does not match "
+    if values.shape != (len(rows), len(columns)):
+        raise ModelError(f"table of shape {values.shape} does not match "
                          f"{len(rows)} row and {len(columns)} column ratios")
-    if not np.all(np.isfinite(table)):
-        raise ModelError("table holds a value that is NaN or not finite")
-    greatest = table.max()
-    places = np.argwhere(table == greatest)
+    valued = ~marked
+    garbled = valued & ~np.isfinite(values)
+    if garbled.any():
+        i, j = np.argwhere(garbled)[0]
+        raise ModelError(f"table holds a value that is NaN or not finite at "
+                         f"({rows[i]}, {columns[j]}): {values[i, j]}")
+    if not valued.any():
+        raise ModelError(f"every pair of the table is marked, none of the "
+                         f"{values.size} has a value")
+    greatest = values[valued].max()
+    places = np.argwhere(valued & (values == greatest))
     if len(places) > 1:
         pairs = ", ".join(f"({rows[i]}, {columns[j]})" for i, j in places)
         raise ModelError(f"peak is not decided, {len(places)} pairs share the "

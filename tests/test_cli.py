@@ -64,6 +64,26 @@ def test_model_hand_point():
     assert left == []
 
 
+# Solar at 3 and above pulls its stack down against the stronger piezo ratios
+@pytest.mark.parametrize("pair", [[], ["--pair", "2,4/3"]])
+def test_model_marks_pairs_pulling_down(pair):
+    result, left = run(["model", str(CASES / "topology_pull_down.toml"), "--cap", "150p", "--freq", "1meg"] + pair)
+    assert result.exit_code == 0, result.output
+    text = result.output
+    assert "Peak of the power table: (4/3, 4/3)" in text
+    table = {line.split()[0]: line.split()[1:] for line in text.splitlines()
+             if re.match(r"^\s+(\d+/)?\d+(\s+(\d+\.\d{3}|--)){5}$", line)}
+    assert len(table) == 11
+    assert table["4/3"][3] == "14.679"
+    assert table["3"] == ["6.292", "7.962", "9.249", "10.041", "--"]
+    assert table["10/3"][2:] == ["8.239", "--", "--"]
+    assert table["11/3"][1:] == ["6.352", "--", "--", "--"]
+    assert sum(cells.count("--") for cells in table.values()) == 6
+    assert "-- marks a pair at which a pump pulls its stack down" in text
+    assert "The peak is taken over the pairs left, 49 of 55." in text
+    assert left == []
+
+
 # ----------------------------------------------------------------------------
 # Bad input fails and writes nothing
 # ----------------------------------------------------------------------------
@@ -84,6 +104,22 @@ def test_bad_input(arguments, words):
     result, left = run(arguments)
     assert result.exit_code != 0
     assert words in result.output
+    assert left == []
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["model", str(CASES / "topology_pull_down.toml"), "--cap", "150p", "--freq", "1meg", "--pair", "3,5/3"],
+     "pair (3, 5/3) can't be evaluated, port 1 (solar): R_L = -1020.41 ohm is negative"),
+    (["model", str(CASES / "topology_pull_down.toml"), "--cap", "150p", "--freq", "1meg", "--pair", "11/3,1"],
+     "pair (11/3, 1) can't be evaluated, port 1 (solar): R_L"),
+    (["model", str(CASES / "topology_rounded_pull_down.toml"), "--cap", "50p", "--freq", "1meg"],
+     "pair (1, 5/3) can't be evaluated, port 1 (solar): R_L = -5873.02 ohm is negative"),
+])
+def test_model_refuses_evaluated_pair_pulling_down(arguments, words):
+    result, left = run(arguments)
+    assert result.exit_code != 0
+    assert words in result.output
+    assert "Pair evaluated" not in result.output and "P_OUT in uW" not in result.output
     assert left == []
 
 

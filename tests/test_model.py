@@ -11,6 +11,7 @@ import pytest
 from fumsizer.model import (
     ModelError,
     Optimum,
+    PullDownError,
     Source,
     operating_point,
     optimal_pair,
@@ -499,10 +500,68 @@ def test_power_table_peak_at_hand_conditions():
     assert found == (Fraction(5, 3), Fraction(4, 3))
 
 
-def test_power_table_with_pump_pulling_down_fails():
-    with pytest.raises(ModelError, match="pulls its stack down"):
+# A piezo source of 10 mV pulls the stack down at every pair
+def test_power_table_pulling_down_at_every_pair_fails():
+    with pytest.raises(ModelError, match="no pair of the power table has a value.* all 55 pairs"):
         power_table((SOLAR, Source(0.01, 96e3)), LOAD, CAPACITANCE, SLOW,
                     (SOLAR_RATIOS, PIEZO_RATIOS))
+
+
+PULL_SOURCES     = (Source(0.8, 30e3), Source(1.5, 50e3))
+PULL_LOAD        = 150e3
+PULL_CAPACITANCE = 150e-12
+PULL_PAIRS       = {(Fraction(3), Fraction(5, 3)),
+                    (Fraction(10, 3), Fraction(4, 3)), (Fraction(10, 3), Fraction(5, 3)),
+                    (Fraction(11, 3), Fraction(1)), (Fraction(11, 3), Fraction(4, 3)),
+                    (Fraction(11, 3), Fraction(5, 3))}
+
+
+def pull_table():
+    return power_table(PULL_SOURCES, PULL_LOAD, PULL_CAPACITANCE, SLOW,
+                       (SOLAR_RATIOS, PIEZO_RATIOS))
+
+
+# C f = 150 pF x 1 MHz = 150 uS, solar 0.8 V behind 30 k, piezo 1.5 V behind 50 k.
+#
+#   Solar at 3   2.4 V behind 20 k + 9 x 30 k = 290 k, so it carries at most 8.276 uA
+#   (3, 5/3)     piezo 2.5 V behind 11.11 k + 138.89 k = 150 k
+#                I_L = 4.9 V / (150 k + 290 k + 150 k)    = 8.305 uA, R_L1 = -1.02 kOhm
+#   (3, 4/3)     piezo 2.0 V behind 8.89 k + 88.89 k   = 97.78 k
+#                I_L = 4.4 V / (150 k + 290 k + 97.78 k)  = 8.182 uA, R_L1 = +3.333 kOhm
+def test_power_table_marks_pairs_pulling_down():
+    table, rows, columns = pull_table()
+    assert isinstance(table, np.ma.MaskedArray)
+    assert table.mask.shape == table.shape == (11, 5)
+    marked = {(rows[i], columns[j]) for i, j in np.argwhere(table.mask)}
+    assert marked == PULL_PAIRS
+    assert np.all(np.isnan(table.data[table.mask]))
+
+    i, j = rows.index(Fraction(3)), columns.index(Fraction(4, 3))
+    point = series_parallel_point((rows[i], columns[j]), PULL_SOURCES, PULL_LOAD,
+                                  PULL_CAPACITANCE, SLOW)
+    assert point.port_load_resistances[0] == pytest.approx(3.333e3, rel=TENTH)
+    assert table[i, j] == pytest.approx(point.output_power, rel=1e-12)
+    with pytest.raises(PullDownError, match="port 1: R_L = -1020.41 ohm is negative") as caught:
+        series_parallel_point((Fraction(3), Fraction(5, 3)), PULL_SOURCES, PULL_LOAD,
+                              PULL_CAPACITANCE, SLOW)
+    assert caught.value.port == 1
+
+
+def test_power_table_mask_is_whole_with_no_pair_marked():
+    table, _, _ = power_table(SOURCES, LOAD, CAPACITANCE, SLOW, (SOLAR_RATIOS, PIEZO_RATIOS))
+    assert table.mask.shape == (11, 5) and not table.mask.any()
+
+
+def test_power_table_peak_passes_over_marks():
+    assert peak(*pull_table()) == (Fraction(4, 3), Fraction(4, 3))
+
+
+def test_pull_down_error_is_model_error_naming_port():
+    assert issubclass(PullDownError, ModelError)
+    with pytest.raises(PullDownError, match="^port 2: R_L .* negative") as caught:
+        series_parallel_point(HAND_PAIR, (SOLAR, Source(0.01, 96e3)), LOAD, CAPACITANCE, SLOW)
+    assert caught.value.port == 2
+    assert caught.value.detail.startswith("R_L = ")
 
 
 @pytest.mark.parametrize("sources, available", [
@@ -555,3 +614,57 @@ def test_peak_just_past_a_tie():
 def test_bad_table_fails(table, rows, columns):
     with pytest.raises(ModelError):
         peak(table, rows, columns)
+
+
+def marked_table(values, places):
+    table = np.ma.masked_array(np.array(values, dtype=float), mask=False, shrink=False)
+    for place in places:
+        table[place] = np.ma.masked
+    return table
+
+
+# The greatest entry under the mark is 99, the greatest unmarked is 5
+@pytest.mark.parametrize("values, mark, expected", [
+    ([[1.0, 2.0], [3.0, 99.0], [5.0, 4.0]], (1, 1), (Fraction(1), Fraction(1, 3))),
+    ([[1.0, 2.0], [3.0, 5.0], [99.0, 4.0]], (2, 0), (Fraction(2, 3), Fraction(4, 3))),
+])
+def test_peak_passes_over_marked_greatest(values, mark, expected):
+    assert peak(marked_table(values, [mark]), ROWS, COLUMNS) == expected
+
+
+@pytest.mark.parametrize("mark", [(0, 1), (2, 1)])
+def test_peak_with_mark_before_or_after(mark):
+    values = [[1.0, 2.0], [9.0, 3.0], [4.0, 5.0]]
+    values[mark[0]][mark[1]] = np.nan
+    assert peak(marked_table(values, [mark]), ROWS, COLUMNS) == (Fraction(2, 3), Fraction(1, 3))
+
+
+@pytest.mark.parametrize("mark, expected", [
+    ((1, 1), (Fraction(1), Fraction(1, 3))),
+    ((2, 0), (Fraction(2, 3), Fraction(4, 3))),
+])
+def test_peak_mark_breaks_a_tie(mark, expected):
+    values = [[1.0, 2.0], [3.0, 5.0], [5.0, 4.0]]
+    with pytest.raises(ModelError, match="not decided"):
+        peak(np.array(values), ROWS, COLUMNS)
+    assert peak(marked_table(values, [mark]), ROWS, COLUMNS) == expected
+
+
+def test_peak_of_every_pair_marked_fails():
+    values = np.arange(6.0).reshape(3, 2)
+    places = [(i, j) for i in range(3) for j in range(2)]
+    with pytest.raises(ModelError, match="every pair of the table is marked"):
+        peak(marked_table(values, places), ROWS, COLUMNS)
+    assert peak(marked_table(values, places[1:]), ROWS, COLUMNS) == (Fraction(1, 3), Fraction(1, 3))
+
+
+# NaN under a mark is a marked pair, NaN or infinity beside it is garbage
+@pytest.mark.parametrize("garbage", [np.nan, np.inf, -np.inf])
+def test_peak_refuses_non_finite_beside_a_mark(garbage):
+    values = [[1.0, np.nan], [2.0, 3.0], [4.0, 5.0]]
+    assert peak(marked_table(values, [(0, 1)]), ROWS, COLUMNS) == (Fraction(1), Fraction(4, 3))
+    values[1][0] = garbage
+    with pytest.raises(ModelError, match=r"NaN or not finite at \(2/3, 1/3\)"):
+        peak(marked_table(values, [(0, 1)]), ROWS, COLUMNS)
+    with pytest.raises(ModelError, match="NaN or not finite"):
+        peak(np.array(values), ROWS, COLUMNS)
