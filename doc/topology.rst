@@ -39,6 +39,9 @@ The keys of a description are given below. Numbers are in volts and ohms.
      - Process kit; ``sky130`` is the one this tool knows
    * - ``chain``
      - Every stage, as ``pump.stage``, from ground to the output
+   * - ``specification``
+     - Limits file that ``fumsizer size`` reads when no ``--limits`` is
+       given, as a path relative to the description; optional
    * - ``load.resistance``
      - Load resistance R_L
    * - ``pump.name``

@@ -55,6 +55,39 @@ def value_option(text, name):
         raise click.BadParameter(str(error), param_hint=name) from None
 
 
+# Plausible ranges of the unit flying capacitance and the switching frequency
+RANGES = {
+    "capacitance": (1e-12, 10e-9, "F"),
+    "frequency":   (1e3,   100e6, "Hz"),
+}
+
+
+def ranged_option(text, name, quantity):
+    """A value of the option that lies within the quantity's plausible range."""
+    value = value_option(text, name)
+    low, high, unit = RANGES[quantity]
+    if not low <= value <= high:
+        hint = ""
+        if text.strip().lower().endswith("m"):
+            hint = "; m is milli, as in SPICE, and meg is mega"
+        raise click.BadParameter(f"{text!r} reads as {units.format_value(value, unit)}, outside the {quantity} "
+                                 f"range of {units.format_value(low, unit)} to {units.format_value(high, unit)}{hint}",
+                                 param_hint=name)
+    return value
+
+
+def grid_option(text, name, quantity):
+    """The values of a comma-separated grid option, each in range and none repeated."""
+    values = []
+    for part in text.split(","):
+        value = ranged_option(part, name, quantity)
+        if value in values:
+            raise click.BadParameter(f"{part.strip()!r} repeats a value of the grid, "
+                                     f"{units.format_value(value, RANGES[quantity][2])}", param_hint=name)
+        values.append(value)
+    return tuple(values)
+
+
 def pair_option(text, pumps):
     parts = [part.strip() for part in text.split(",")]
     if len(parts) != len(pumps):
@@ -80,8 +113,8 @@ def pair_option(text, pumps):
 @click.option("--quiescent", default="0", show_default=True, metavar="VALUE", help="P_Q in watts for eq 22 and 24.")
 def model_command(description, capacitance, frequency, pair, quiescent):
     """Optimal pair, impedances, output and power over every ratio pair."""
-    capacitance = value_option(capacitance, "--cap")
-    frequency = value_option(frequency, "--freq")
+    capacitance = ranged_option(capacitance, "--cap", "capacitance")
+    frequency = ranged_option(frequency, "--freq", "frequency")
     quiescent = value_option(quiescent, "--quiescent")
     try:
         layout = topology.read(description)
@@ -157,8 +190,8 @@ DEFAULT_TABLES = Path(__file__).parent / "data" / "devices_sky130.tsv"
 @main.command(name="size")
 @click.argument("description", metavar="TOPOLOGY", type=click.Path(dir_okay=False))
 @click.option("-o", "--output", required=True, type=click.Path(file_okay=False), help="Folder for the results.")
-@click.option("--limits", default="signoff/harvester.limits.toml", show_default=True, type=click.Path(dir_okay=False),
-              help="Specification with the corners and limits.")
+@click.option("--limits", default=None, type=click.Path(dir_okay=False),
+              help="Specification with the corners and limits; the one the topology names if not given.")
 @click.option("--tables", default=str(DEFAULT_TABLES), show_default=True, type=click.Path(dir_okay=False),
               help="Device tables written by fumsizer calibrate.")
 @click.option("--capacitances", default=None, metavar="LIST", help="Unit capacitances to try, such as 75p,100p.")
@@ -169,20 +202,22 @@ def size_command(description, output, limits, tables, capacitances, frequencies)
         click.echo(f"size: {text}", err=True)
 
     choices = sizing.Choices()
-    for name, text in (("capacitances", capacitances), ("frequencies", frequencies)):
-        if text is not None:
-            values = tuple(value_option(part, f"--{name}") for part in text.split(","))
-            if any(value <= 0 for value in values):
-                raise click.BadParameter(f"{text!r} holds a value that is not positive", param_hint=f"--{name}")
-            choices = dataclasses.replace(choices, **{name: values})
+    if capacitances is not None:
+        choices = dataclasses.replace(choices, capacitances=grid_option(capacitances, "--capacitances", "capacitance"))
+    if frequencies is not None:
+        choices = dataclasses.replace(choices, frequencies=grid_option(frequencies, "--frequencies", "frequency"))
     try:
-        report.refuse_foreign(Path(output))
+        report.check_output(Path(output))
         layout = topology.read(description)
         multipliers.table(layout)
-        corners, rows = sizing.read_specification(limits)
+        if limits is None and layout.specification is None:
+            fail(f"{description}: names no specification; give one with --limits or the key specification")
+        limits = Path(limits) if limits is not None else layout.specification
+        corners, rows = sizing.read_specification(limits, [pump.name for pump in layout.pumps])
         designer = sizing.Designer(layout, devices.DeviceTables.load(tables), corners, rows, choices)
         result = sizing.size(designer, progress)
-        report.write(result, designer, description, output)
+        inputs = {"topology": description, "specification": limits, "device tables": tables}
+        report.write(result, designer, inputs, output)
     except (topology.TopologyError, sizing.SizingError, devices.DeviceError, model.ModelError,
             report.OutputError) as error:
         fail(error)

@@ -573,7 +573,7 @@ class DeviceTables:
         except (TypeError, ValueError):
             raise DeviceError(f"{self.path}: node voltage {node_voltage!r} is not a number") from None
         if not NODES_V[0] <= voltage <= NODES_V[-1]:
-            raise DeviceError(f"{self.path}: node voltage {node_voltage!r} V is outside the table "
+            raise DeviceError(f"{self.path}: node voltage {voltage:.4g} V is outside the table "
                               f"({NODES_V[0]:g} V to {NODES_V[-1]:g} V)")
         logarithms = self._logarithms.get((corner, device, length))
         if logarithms is None:

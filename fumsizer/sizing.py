@@ -23,6 +23,15 @@ class SizingError(ValueError):
     """Inputs or a design space in which no size can be chosen."""
 
 
+class NoPairError(SizingError):
+    """No ratio pair of one capacitance and frequency meets the specification's impedance rows."""
+
+
+def failures(errors, count, what):
+    """One line on the points that failed, with the first one's reason in full."""
+    return f"{len(errors)} of {count} {what} fail, the first with: {errors[0]}"
+
+
 # ----------------------------------------------------------------------------
 # Design choices
 # ----------------------------------------------------------------------------
@@ -65,20 +74,67 @@ class Choices:
 # Specification
 # ----------------------------------------------------------------------------
 
-def read_specification(path):
-    """Corners and limits of a locked limits file, as ({name: Corner}, {row: (min, max)})."""
+# Rows that sizing reads, with the bounds it needs and the unit it assumes
+SIZING_ROWS = {
+    "ripple": (("max",), "mV"),
+    "p_q":    (("max",), "uW"),
+}
+IMPEDANCE_ROW = (("min", "max"), "kOhm")
+
+
+def read_specification(path, pumps=()):
+    """Corners and limits of a locked limits file, as ({name: Corner}, {row: (min, max)}).
+
+    Every row's bounds must be numbers, and the rows that sizing reads, the
+    impedance row of each pump named in pumps among them, must hold the
+    bounds and the unit that sizing takes them in.
+    """
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: can't be read: {getattr(error, 'strerror', None) or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: garbled TOML: {error}") from None
+    try:
         corners = {corner.name: corner for corner in file_corners(path)}
-    except (OSError, tomllib.TOMLDecodeError, DeviceError) as error:
-        raise SizingError(f"{path}: {error}") from None
-    rows = {}
-    for entry in data.get("spec", []):
-        rows[entry.get("name")] = (entry.get("min"), entry.get("max"))
-    for needed in ("r_in_solar", "r_in_piezo", "ripple", "p_q"):
-        if needed not in rows:
-            raise SizingError(f"{path}: no row {needed}")
+    except DeviceError as error:
+        raise SizingError(str(error)) from None
+
+    entries = data.get("spec", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SizingError(f"{path}: key spec: {entries!r} is not a list of [[spec]] tables")
+    rows, units = {}, {}
+    for index, entry in enumerate(entries, start=1):
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise SizingError(f"{path}: spec {index}: key name: {name!r} is not a row name")
+        if name in rows:
+            raise SizingError(f"{path}: row {name}: named twice")
+        bounds = []
+        for key in ("min", "max"):
+            value = entry.get(key)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                      or not math.isfinite(value)):
+                raise SizingError(f"{path}: row {name}: key {key}: {value!r} is not a number")
+            bounds.append(value)
+        if None not in bounds and bounds[0] > bounds[1]:
+            raise SizingError(f"{path}: row {name}: min {bounds[0]:g} is above max {bounds[1]:g}")
+        rows[name] = tuple(bounds)
+        units[name] = entry.get("unit")
+
+    needed = dict(SIZING_ROWS) | {f"r_in_{pump}": IMPEDANCE_ROW for pump in pumps}
+    for name, (keys, unit) in needed.items():
+        if name not in rows:
+            raise SizingError(f"{path}: no row {name}, which sizing reads")
+        for key in keys:
+            if rows[name][("min", "max").index(key)] is None:
+                held = ", ".join(k for k, v in zip(("min", "max"), rows[name]) if v is not None) or "no bound"
+                raise SizingError(f"{path}: row {name}: key {key} missing, which sizing reads (the row has {held})")
+        if units[name] != unit:
+            raise SizingError(f"{path}: row {name}: key unit: {units[name]!r}, where sizing takes the row in {unit}")
+        if any(rows[name][("min", "max").index(key)] <= 0 for key in keys):
+            raise SizingError(f"{path}: row {name}: a bound that sizing reads is not above zero")
     return corners, rows
 
 
@@ -101,7 +157,10 @@ def least(items, key):
     if not ordered:
         raise SizingError("nothing to choose from")
     if len(ordered) > 1 and key(ordered[0]) == key(ordered[1]):
-        raise SizingError(f"two choices tie at {key(ordered[0])!r}")
+        value = key(ordered[0])
+        shown = ", ".join(f"{part:.6g}" if isinstance(part, (int, float)) else str(part)
+                          for part in (value if isinstance(value, tuple) else (value,)))
+        raise SizingError(f"two choices tie at {shown}")
     return ordered[0]
 
 
@@ -272,6 +331,16 @@ class Designer:
         for name in (choices.resistance_corner, choices.energy_corner, choices.typical_corner):
             if name not in corners:
                 raise SizingError(f"no corner {name} in the specification")
+        for pump in topology.pumps:
+            low, high = limits.get(f"r_in_{pump.name}", (None, None))
+            if low is None or high is None:
+                raise SizingError(f"the specification has no r_in_{pump.name} row with min and max "
+                                  f"for pump {pump.name} of {topology.path}")
+        for name, values in (("capacitances", choices.capacitances), ("frequencies", choices.frequencies)):
+            repeated = sorted({value for value in values if list(values).count(value) > 1})
+            if not values or repeated:
+                raise SizingError(f"the grid of {name} is empty" if not values else
+                                  f"the grid of {name} repeats {', '.join(f'{value:g}' for value in repeated)}")
         self.pumps = topology.pumps
         self.names = [pump.name for pump in self.pumps]
         self.configurations = [{c.ratio: c for c in pump.configurations()} for pump in self.pumps]
@@ -310,7 +379,8 @@ class Designer:
             sized = size_switches(found, self.pump_of, targets, self.tables, choices, self.corners, frequency,
                                   self.lengths)
         except DeviceError as error:
-            raise losses.LossError(f"{network.label}: a switch can't be sized: {error}") from None
+            raise losses.LossError(f"{network.label}: a switch can't be sized at {capacitance * 1e12:g} pF, "
+                                   f"{frequency / 1e6:.4g} MHz: {error}") from None
         fsl = tuple(losses.fsl_resistance([item for item in sized if item.pump == name]) for name in self.names)
 
         gates_typical = gate_capacitance(sized, self.tables, choices.typical_corner, choices)
@@ -336,9 +406,7 @@ class Designer:
     def in_limits(self, evaluation):
         """Whether every port's impedance lies within its row of the specification."""
         for r, pump in zip(evaluation.point.input_resistances, self.pumps):
-            low, high = self.limits.get(f"r_in_{pump.name}", (None, None))
-            if low is None or high is None:
-                raise SizingError(f"the specification has no r_in_{pump.name} row with min and max")
+            low, high = self.limits[f"r_in_{pump.name}"]
             if not low * 1e3 <= r <= high * 1e3:
                 return False
         return True
@@ -350,18 +418,22 @@ class Designer:
         the specification's impedance rows is taken and marked, so the report
         shows the margin that is lost.
         """
-        evaluations = []
-        for pair in self.pairs():
+        evaluations, errors = [], []
+        pairs = self.pairs()
+        for pair in pairs:
             try:
                 evaluations.append(self.evaluate(pair, capacitance, frequency, chain))
-            except losses.LossError:
-                continue
+            except losses.LossError as error:
+                errors.append(error)
+        where = f"C = {capacitance * 1e12:g} pF, f = {frequency / 1e6:.4g} MHz"
+        if not evaluations:
+            raise NoPairError(f"no ratio pair reaches an operating point at {where}: "
+                              f"{failures(errors, len(pairs), 'pairs')}")
         for judge, margin in ((self.in_window, True), (self.in_limits, False)):
             candidates = [evaluation for evaluation in evaluations if judge(evaluation)]
             if candidates:
                 return greatest(candidates, key=lambda evaluation: evaluation.point.output_power), margin
-        raise SizingError(f"no ratio pair keeps both ports within the specification "
-                          f"at C = {capacitance * 1e12:g} pF, f = {frequency / 1e6:.3g} MHz")
+        raise NoPairError(f"no ratio pair keeps both ports within the specification at {where}")
 
     def optimal_pair(self, capacitance, frequency):
         """The pair of eq 17 and 18, rounded to the available ratios."""
@@ -371,17 +443,21 @@ class Designer:
 
     def chain_order(self, pair, capacitance, frequency):
         """The stage order of least plate loss and switch gate power at a pair."""
-        scored = []
-        for chain in itertools.permutations(self.topology.chain):
+        scored, errors = [], []
+        orders = list(itertools.permutations(self.topology.chain))
+        for chain in orders:
             try:
                 evaluation = self.evaluate(pair, capacitance, frequency, chain)
-            except losses.LossError:
+            except losses.LossError as error:
+                errors.append(error)
                 continue
             cost = (evaluation.point.losses["bottom plate"]
                     + evaluation.gate_capacitance_typical * self.corners[self.choices.typical_corner].vdd ** 2 * frequency)
             scored.append((cost, chain, evaluation))
         if not scored:
-            raise SizingError(f"no chain order reaches an operating point at {pair}")
+            shown = ", ".join(str(ratio) for ratio in pair)
+            raise SizingError(f"no chain order reaches an operating point at ({shown}): "
+                              f"{failures(errors, len(orders), 'orders')}")
         # Orders that differ only in where a bypassed stage sits cost the same
         # but for rounding, so costs are compared to nine digits and such
         # orders are taken in name order
@@ -446,12 +522,16 @@ def size(designer, progress=lambda text: None):
     progress(f"reference point C = {capacitance * 1e12:g} pF at {frequency / 1e6:g} MHz")
 
     # Chain order and design pair, each chosen at the other
-    pair = designer.optimal_pair(capacitance, frequency)
+    try:
+        pair = designer.optimal_pair(capacitance, frequency)
+    except model.ModelError as error:
+        raise SizingError(f"the reference point C = {capacitance * 1e12:g} pF at {frequency / 1e6:g} MHz "
+                          f"has no optimal pair: {error}") from None
     for _ in range(3):
         (_, chain, _), scores = designer.chain_order(pair, capacitance, frequency)
         try:
             found = designer.design_pair(capacitance, frequency, chain)[0].pair
-        except SizingError:
+        except NoPairError:
             found = pair
         if found == pair:
             break
@@ -461,19 +541,21 @@ def size(designer, progress=lambda text: None):
     progress(f"chain order {' '.join(chain)}")
 
     # Capacitance and frequency
-    grid = []
+    grid, errors = [], []
     total = len(choices.capacitances) * len(choices.frequencies)
     for index, (c, f) in enumerate(itertools.product(choices.capacitances, choices.frequencies), start=1):
         try:
             evaluation, margin = designer.design_pair(c, f, chain)
             grid.append((c, f, evaluation.pair, evaluation.point.end_to_end_efficiency, margin))
-        except SizingError:
+        except NoPairError as error:
             grid.append((c, f, None, None, None))
+            errors.append(error)
         if index % len(choices.frequencies) == 0:
             progress(f"grid {index} of {total} points")
     reached = [entry for entry in grid if entry[3] is not None]
     if not reached:
-        raise SizingError("no capacitance and frequency of the grid has a ratio pair within the specification")
+        raise SizingError(f"no capacitance and frequency of the grid has a ratio pair within the specification: "
+                          f"{failures(errors, total, 'points')}")
     best = max(entry[3] for entry in reached)
     enough = [entry for entry in reached if entry[3] >= best - choices.efficiency_slack]
     smallest = min(entry[0] for entry in enough)

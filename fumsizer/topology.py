@@ -91,6 +91,7 @@ class Topology:
     chain: tuple        # stage full names from ground to the output
     load_resistance: float
     pumps: tuple
+    specification: Path = None    # limits file named by the description, relative to it
 
     def pump(self, name):
         for pump in self.pumps:
@@ -222,7 +223,7 @@ def read(path):
     except tomllib.TOMLDecodeError as error:
         raise TopologyError(f"{path}: garbled TOML: {error}") from None
     reader = Reader(path, text)
-    reader.table(data, (), ("kit", "chain", "load", "pump"))
+    reader.table(data, (), ("kit", "chain", "load", "pump", "specification"))
 
     kit = reader.get(data, (), "kit")
     if kit not in KITS:
@@ -251,7 +252,14 @@ def read(path):
     for name in sorted(stages - set(chain)):
         reader.fail(("chain",), f"stage {name} is missing from the chain")
 
-    topology = Topology(path, kit, chain, load_resistance, tuple(pumps))
+    specification = None
+    if "specification" in data:
+        value = data["specification"]
+        if not isinstance(value, str) or not value.strip():
+            reader.fail(("specification",), f"{value!r} is not a path to a limits file")
+        specification = path.parent / value
+
+    topology = Topology(path, kit, chain, load_resistance, tuple(pumps), specification)
     for index, pump in enumerate(topology.pumps):
         try:
             pump.configurations()

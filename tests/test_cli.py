@@ -96,7 +96,7 @@ def test_model_marks_pairs_pulling_down(pair):
     (["model", PROOF, "--cap", "100p", "--freq", "1meg", "--pair", "2"], "must name 2 ratios"),
     (["model", str(CASES / "topology_no_path.toml"), "--cap", "100p", "--freq", "1meg"], "no charge path to the output"),
     (["model", PROOF, "--cap", "100x", "--freq", "1meg"], "'100x' is not a number"),
-    (["model", PROOF, "--cap", "-100p", "--freq", "1meg"], "capacitance must be positive"),
+    (["model", PROOF, "--cap", "-100p", "--freq", "1meg"], "outside the capacitance range of 1 pF to 10 nF"),
     (["multipliers", str(CASES / "topology_port_loop.toml")], "switch-only loop across the solar port"),
     (["multipliers", str(CASES / "no_such_topology.toml")], "can't be read"),
 ])

@@ -102,6 +102,35 @@ def test_device_choice_across_the_band(designer):
     assert middle[2], "a switch at 0.9 V needs a bootstrapped gate at ss_cold"
 
 
+def candidate_merits(designer, potential, lengths):
+    """Merit of each plain candidate under the band limit, worked from the tables."""
+    choices, tables = designer.choices, designer.tables
+    hot = designer.corners[choices.energy_corner]
+    found = {}
+    for device in sizing.DEVICES:
+        for length in lengths:
+            if device.startswith("pfet") and length < 0.25:
+                continue
+            resistivity = tables.resistance(device, length, choices.resistance_corner, potential)
+            if resistivity <= choices.band_limit:
+                energy = (tables.gate_capacitance(device, length, choices.energy_corner) * hot.vdd ** 2 * 1e6
+                          + tables.leakage(device, length, choices.energy_corner) * hot.vdd)
+                found[device, length] = resistivity ** 0.5 * energy
+    return found
+
+
+@pytest.mark.parametrize("lengths", [(0.15, 0.25, 0.35), (0.35, 0.25, 0.15)])
+@pytest.mark.parametrize("potential, device", [(0.1, "nfet_01v8"), (1.6, "pfet_01v8")])
+def test_device_choice_takes_the_least_merit(designer, lengths, potential, device):
+    chosen = sizing.choose_device(designer.tables, switch_at(potential), designer.choices, designer.corners, 1e6,
+                                  lengths)
+    merits = candidate_merits(designer, potential, lengths)
+    assert len(merits) >= 2
+    least_candidate = min(merits, key=merits.get)
+    assert chosen[:2] == least_candidate and chosen[0] == device
+    assert all(merits[least_candidate] < merit for key, merit in merits.items() if key != least_candidate)
+
+
 def test_widths_meet_the_fsl_target(designer):
     network = designer.network((F(2), F(4, 3)), tuple(designer.topology.chain))[0]
     nodes, _ = losses.potentials(network, {"solar": 0.28, "piezo": 0.88})
@@ -126,6 +155,50 @@ def test_size_on_one_point(designer):
     assert 300e-12 < result.output_capacitance < 400e-12
     assert result.ripple <= result.ripple_limit
     assert designer.in_limits(result.design)
+
+
+# ----------------------------------------------------------------------------
+# Choices on grids of two points and more
+# ----------------------------------------------------------------------------
+
+def proof_designer(**changes):
+    corners, rows = sizing.read_specification(LIMITS, ["solar", "piezo"])
+    choices = dataclasses.replace(sizing.Choices(), **changes)
+    return sizing.Designer(topology.read(PROOF), devices.DeviceTables.load(TABLES), corners, rows, choices)
+
+
+# End-to-end efficiency at the design pair: 71.64 % at 100 pF and 758 kHz,
+# 71.98 % at 100 pF and 1 MHz, 72.98 % at 125 pF and 758 kHz and 72.37 % at
+# 125 pF and 1 MHz. With 1.5 points of slack all four are within reach of the
+# best, so the least C, 100 pF, is taken at its better frequency, 1 MHz.
+@pytest.mark.parametrize("capacitances", [(100e-12, 125e-12), (125e-12, 100e-12)])
+@pytest.mark.parametrize("frequencies", [(758e3, 1e6), (1e6, 758e3)])
+def test_grid_takes_the_least_capacitance_within_slack(capacitances, frequencies):
+    designer = proof_designer(capacitances=capacitances, frequencies=frequencies, efficiency_slack=1.5)
+    result = sizing.size(designer)
+    assert (result.capacitance, result.frequency) == (100e-12, 1e6)
+    efficiencies = {(c, f): eta for c, f, _, eta, _ in result.grid}
+    assert efficiencies[125e-12, 758e3] > efficiencies[100e-12, 1e6] > efficiencies[100e-12, 758e3]
+
+
+# At 125 pF and 758 kHz the design pair (2, 4/3) sits at -13.0 and +16.6
+# percent and (2, 5/3) at -15.5 and -25.6 percent.
+@pytest.mark.parametrize("window, inside", [(0.17, True), (0.15, False)])
+def test_design_pair_flags_the_window(window, inside):
+    designer = proof_designer(design_window=window)
+    chain = ("solar.integer", "piezo.thirds", "piezo.integer", "solar.thirds")
+    evaluation, margin = designer.design_pair(125e-12, 758e3, chain)
+    assert evaluation.pair == (F(2), F(4, 3))
+    assert margin is inside
+    assert designer.in_window(evaluation) is inside
+    outside = designer.evaluate((F(2), F(5, 3)), 125e-12, 758e3, chain)
+    assert not designer.in_window(outside) and not designer.in_limits(outside)
+
+
+@pytest.mark.parametrize("field, values", [("capacitances", (100e-12, 125e-12, 100e-12)), ("frequencies", ())])
+def test_grid_with_repeated_or_no_values_fails(field, values):
+    with pytest.raises(sizing.SizingError, match="repeats 1e-10" if values else "is empty"):
+        proof_designer(**{field: values})
 
 
 # ----------------------------------------------------------------------------
