@@ -29,7 +29,7 @@ T0 = 2e-6         # first PH1 rise, as after start-up periods
 # ----------------------------------------------------------------------------
 
 def clock(n=5, g12=1.2, g21=2.5, periods=None, shift=None, skip_ph2=(),
-          start=None, stop=None):
+          start=None, stop=None, levels=None):
     """Time and the four nets of a two-phase clock of n measured cycles.
 
     Gaps are in ns (a number, or one per cycle); edges are named by the
@@ -38,7 +38,8 @@ def clock(n=5, g12=1.2, g21=2.5, periods=None, shift=None, skip_ph2=(),
     s[n], so it holds n gaps of each transition and n PH1 rises (s[1]..s[n]).
     shift moves a complement edge against its true edge, in ns (positive is
     later): keys ph1b_fall, ph1b_rise, ph2b_fall, ph2b_rise.  Cycles in
-    skip_ph2 have no PH2 pulse.  Returns (t, ph1, ph1b, ph2, ph2b).
+    skip_ph2 have no PH2 pulse.  levels gives a net's high level where it is
+    not VDD.  Returns (t, ph1, ph1b, ph2, ph2b).
     """
     g12 = np.broadcast_to(np.asarray(g12, float) * NS, (n,))
     g21 = np.broadcast_to(np.asarray(g21, float) * NS, (n,))
@@ -64,6 +65,17 @@ def clock(n=5, g12=1.2, g21=2.5, periods=None, shift=None, skip_ph2=(),
 
     t0 = s[0] + T / 4 if start is None else start
     t1 = s[n] + T / 4 if stop is None else stop
+    return draw(edges, t0, t1, levels)
+
+
+def draw(edges, t0, t1, levels=None):
+    """Sample the four nets from t0 to t1, given their mid-edge times.
+
+    edges maps each net to (mid, +1 up / -1 down) pairs; the complements
+    start high.  levels gives a net's high level where it is not VDD.
+    """
+    levels = {**dict.fromkeys(edges, VDD), **(levels or {})}
+
     # A 1 ns grid, and around each edge a 37 ps grid that misses the crossing.
     fine = np.arange(-0.5, 0.5, 0.037) * NS
     mids = [m for e in edges.values() for m, _ in e]
@@ -72,13 +84,36 @@ def clock(n=5, g12=1.2, g21=2.5, periods=None, shift=None, skip_ph2=(),
     t = t[(t >= t0) & (t <= t1)]
     t = t[np.concatenate([[True], np.diff(t) > 1e-12])]   # distinct at 9 digits
 
-    def wave(net, high_first):
-        v = np.full_like(t, VDD if high_first else 0.0)
+    def wave(net):
+        high = levels[net]
+        v = np.full_like(t, high if net.endswith("b") else 0.0)
         for mid, sense in edges[net]:
-            v += sense * VDD * np.clip((t - mid + EDGE / 2) / EDGE, 0, 1)
+            v += sense * high * np.clip((t - mid + EDGE / 2) / EDGE, 0, 1)
         return v
 
-    return t, wave("ph1", False), wave("ph1b", True), wave("ph2", False), wave("ph2b", True)
+    return t, wave("ph1"), wave("ph1b"), wave("ph2"), wave("ph2b")
+
+
+def pulses(on, off, cycles=range(-1, 8)):
+    """One pulse in each cycle, high from on to off periods after its start."""
+    return [(c + on, c + off) for c in cycles]
+
+
+def duty(ph1, ph2, start=0.5, stop=5.5, lag=None):
+    """Clock whose phases are high over the given pulses, in periods after T0.
+
+    The record runs from start to stop, in periods after T0.  lag delays the
+    fall and the rise of a complement against its true net, in periods:
+    {"ph1b": (fall, rise)}.  Returns (t, ph1, ph1b, ph2, ph2b).
+    """
+    edges = {}
+    for net, spans in (("ph1", ph1), ("ph2", ph2)):
+        fall, rise = (lag or {}).get(net + "b", (0, 0))
+        edges[net] = [e for on, off in spans
+                      for e in ((T0 + on * T, 1), (T0 + off * T, -1))]
+        edges[net + "b"] = [e for on, off in spans
+                            for e in ((T0 + (on + fall) * T, -1), (T0 + (off + rise) * T, 1))]
+    return draw(edges, T0 + start * T, T0 + stop * T)
 
 
 def figures(**kw):
@@ -176,6 +211,33 @@ def test_overlap_is_negative(side):
     assert f.cycles == 5
 
 
+@pytest.mark.parametrize("ph1, ph2, t12, t21", [
+    ((0, 0.8), (0.2, 0.9), -600, 100),    # PH2 turns on 600 ns before PH1 turns off
+    ((0, 0.5), (0.6, 1.2), 100, -200),    # PH1 turns on 200 ns before PH2 turns off
+    ((0, 0.8), (0.2, 0.6), -600, 400),    # PH2 pulses wholly inside PH1
+])
+def test_overlap_at_a_turn_on_is_negative(ph1, ph2, t12, t21):
+    f = measure(*duty(pulses(*ph1), pulses(*ph2)), vdd=VDD)
+    assert near(f.t_nov_12_ns, t12) and near(f.t_nov_21_ns, t21)
+    assert near(f.t_nov_ns, min(t12, t21))
+    assert f.cycles == 4
+
+
+def test_coincident_phases_overlap_both_ways():
+    f = measure(*duty(pulses(0.1, 0.4), pulses(0.1, 0.4)), vdd=VDD)
+    assert near(f.t_nov_12_ns, -300) and near(f.t_nov_21_ns, -300)
+
+
+@pytest.mark.parametrize("ph2, t12, t21", [
+    ((0.75, 0.85), 600, 200),
+    ((0.35, 0.45), 200, 600),
+])
+def test_unequal_gaps_in_both_orders(ph2, t12, t21):
+    f = measure(*duty(pulses(0.05, 0.15), pulses(*ph2)), vdd=VDD)
+    assert near(f.t_nov_12_ns, t12) and near(f.t_nov_21_ns, t21)
+    assert near(f.t_nov_ns, 200)
+
+
 @pytest.mark.parametrize("side", ["12", "21"])
 @pytest.mark.parametrize("gaps", [[1.0, 1.5, 1.5, 1.5, 1.5], [1.5, 1.5, 1.5, 1.5, 1.0],
                                   [1.5, 1.5, 1.0, 1.5, 1.5]])
@@ -192,6 +254,37 @@ def test_window_cutting_an_event_is_dropped():
     f = figures(shift={"ph1b_rise": 0.4}, start=f1 + 0.2 * NS)
     assert near(f.t_nov_12_ns, 0.8) and near(f.t_nov_21_ns, 2.5)
     assert f.cycles == 4
+
+
+@pytest.mark.parametrize("lead", [0.99, 1.01])
+def test_turn_on_near_the_start_with_no_turn_off_before(lead):
+    # Both phases start pulsing in cycle 1, so the first PH1 turn-on has no
+    # PH2 turn-off before it; the record opens lead periods earlier.
+    waves = duty(pulses(0.05, 0.45, range(1, 8)), pulses(0.55, 0.95, range(1, 8)),
+                 start=1.05 - lead)
+    if lead < 1:
+        f = measure(*waves, vdd=VDD)
+        assert near(f.t_nov_12_ns, 100) and near(f.t_nov_21_ns, 100)
+        assert f.cycles == 4
+    else:
+        with pytest.raises(PhaseError, match="PH1 turn-on at .* no PH2 turn-off in the 1000 ns before"):
+            measure(*waves, vdd=VDD)
+
+
+@pytest.mark.parametrize("tail", [0.99, 1.01])
+def test_turn_on_near_the_end_with_no_turn_off_after(tail):
+    # PH2 turns on in cycle 4 and stays on; PH1 turns on under it in cycle 5
+    # and the record closes tail periods later.
+    ph2 = pulses(0.55, 0.95, range(-1, 4)) + [(4.55, 20)]
+    waves = duty(pulses(0.05, 0.45, range(-1, 6)), ph2, stop=5.05 + tail)
+    if tail < 1:
+        f = measure(*waves, vdd=VDD)
+        assert near(f.t_nov_12_ns, 100) and near(f.t_nov_21_ns, 100)
+        assert f.cycles == 4
+    else:
+        with pytest.raises(PhaseError, match="PH1 turn-on at .* while PH2 is on, "
+                                             "with no PH2 turn-off in the 1000 ns after"):
+            measure(*waves, vdd=VDD)
 
 
 def test_phases_figures_are_a_dataclass():
@@ -236,14 +329,66 @@ def test_complement_a_quarter_period_off_is_an_error():
         figures(shift={"ph1b_rise": 0.3 * T / NS})
 
 
+@pytest.mark.parametrize("lag", [0.24, 0.26])
+def test_complement_pairs_within_a_quarter_period(lag):
+    # A PH1B rise 0.24 T late still closes phase 1, long after PH2 is on.
+    if lag < 0.25:
+        f = figures(shift={"ph1b_rise": lag * T / NS})
+        assert near(f.t_nov_12_ns, 1.2 - lag * T / NS) and near(f.t_nov_21_ns, 2.5)
+    else:
+        with pytest.raises(PhaseError, match="PH1 falls .* no PH1B rises within 250 ns"):
+            figures(shift={"ph1b_rise": lag * T / NS})
+
+
 def test_no_turn_on_within_half_a_period_is_an_error():
     with pytest.raises(PhaseError, match="no PH2 turn-on|no PH1 turn-on"):
         figures(skip_ph2=[2])
 
 
-def test_no_crossing_at_vdd_half_is_an_error():
-    with pytest.raises(PhaseError, match="PH1 rises"):
-        measure(*clock(), vdd=4.0)
+def test_phase_that_never_turns_off_is_an_error():
+    # PH1B rises 0.22 T after PH1 falls, past PH1's next rise, so some
+    # switch of phase 1 is always closed.
+    waves = duty(pulses(0, 0.8), pulses(0.85, 0.95), lag={"ph1b": (0.05, 0.22)})
+    with pytest.raises(PhaseError, match="PH1 turn-on at .* comes before the PH1 turn-off"):
+        measure(*waves, vdd=VDD)
+
+
+def test_phase_turning_on_twice_is_an_error():
+    # A PH2 glitch at the start of the record whose fall pairs with nothing,
+    # then a PH2B rise that pairs with the next PH2 fall instead.
+    def at(periods):
+        return T0 + periods * T
+
+    ph2 = [(0.55, 0.56), (0.70, 0.80)] + pulses(0.55, 0.95, range(1, 8))
+    edges = {
+        "ph1":  [e for on, off in pulses(0.05, 0.45) for e in ((at(on), 1), (at(off), -1))],
+        "ph2":  [e for on, off in ph2 for e in ((at(on), 1), (at(off), -1))],
+        "ph2b": [(at(0.55), -1), (at(0.69), 1), (at(0.71), -1), (at(0.79), 1)]
+                + [e for on, off in ph2[2:] for e in ((at(on), -1), (at(off), 1))],
+    }
+    edges["ph1b"] = [(m, -sense) for m, sense in edges["ph1"]]
+    with pytest.raises(PhaseError, match="PH2 turn-on at .* and again at .* no PH2 turn-off between"):
+        measure(*draw(edges, at(0.5), at(5.5)), vdd=VDD)
+
+
+def test_one_ph1_rise_is_too_few():
+    with pytest.raises(PhaseError, match="PH1 rises through VDD/2 = 0.9 V 1 time"):
+        measure(*clock(n=1), vdd=VDD)
+
+
+@pytest.mark.parametrize("factor", [1.099, 0.901])
+def test_high_level_within_ten_percent(factor):
+    levels = dict.fromkeys(("ph1", "ph1b", "ph2", "ph2b"), VDD * factor)
+    f = measure(*clock(levels=levels), vdd=VDD)
+    assert abs(f.t_nov_ns - 1.2) < 0.05
+    assert f.cycles == 5
+
+
+@pytest.mark.parametrize("factor", [1.101, 0.899])
+@pytest.mark.parametrize("net", ["ph1", "ph1b", "ph2", "ph2b"])
+def test_high_level_past_ten_percent_is_an_error(net, factor):
+    with pytest.raises(PhaseError, match=rf"v\({net}\) reaches .* more than 10% from VDD = 1.8 V"):
+        measure(*clock(levels={net: VDD * factor}), vdd=VDD)
 
 
 # ----------------------------------------------------------------------------
@@ -258,6 +403,35 @@ def test_command_prints_figures(tmp_path):
     assert near(f["t_nov_ns"], 1.2) and near(f["t_nov_12_ns"], 2.5)
     assert near(f["t_nov_21_ns"], 1.2) and f["cycles"] == 5
     assert f["period_ns"] == pytest.approx(1000, abs=1e-3)
+
+
+def test_command_reads_an_overlap(tmp_path):
+    path = write(tmp_path / "overlap.txt", duty(pulses(0, 0.8), pulses(0.2, 0.9)))
+    rc, out, err = run(path, "--vdd", "1.8")
+    assert rc == 0, err
+    f = parse(out)
+    assert near(f["t_nov_ns"], -600) and near(f["t_nov_21_ns"], 100)
+
+
+@pytest.mark.parametrize("ratio, passes", [
+    (1.099, True), (1.101, False),     # nets above --vdd
+    (0.901, True), (0.899, False),     # nets below --vdd
+])
+def test_command_holds_vdd_against_the_nets(tmp_path, ratio, passes):
+    path = write(tmp_path / "phases.txt", clock())
+    rc, out, err = run(path, "--vdd", f"{VDD / ratio:.6f}")
+    if passes:
+        assert rc == 0, err
+        assert abs(parse(out)["t_nov_ns"] - 1.2) < 0.05
+    else:
+        assert rc != 0 and out == ""
+        assert "v(ph1) reaches 1.8 V at most, more than 10% from VDD" in err
+
+
+def test_command_wrong_vdd(tmp_path):
+    rc, out, err = run(write(tmp_path / "phases.txt", clock()), "--vdd", "3.5")
+    assert rc != 0 and out == ""
+    assert "more than 10% from VDD = 3.5 V" in err
 
 
 def test_command_cycles_and_spread_options(tmp_path):

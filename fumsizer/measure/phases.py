@@ -5,8 +5,26 @@
 
 A phase turns off at the later of its true net falling and its complement
 rising, the last of its switches to open, and turns on at the earlier of its
-true net rising and its complement falling. Events pair by nearest time, so
-an overlap gives a negative gap rather than a pairing with the next cycle.
+true net rising and its complement falling. Each true edge pairs with the
+nearest complement edge of the same sense within a quarter period, and the
+turn-ons and turn-offs of a phase must keep the order of its true net's edges.
+
+Non-overlap is taken at each turn-on of one phase, back to the turn-off that
+ends the latest pulse of the other phase. If the other phase is still on at
+that turn-on, its turn-off comes later and the figure is negative by the time
+that the other phase stays on, which is the overlap unless this phase turns
+off first. The turn-ons of the two phases must alternate.
+
+The high level of a net is the top of its swing, its greatest sample in the
+record. Each of the four nets must reach within LEVEL_TOLERANCE, 10 percent,
+of VDD, so that a wrong supply cannot move the VDD/2 crossings to the foot or
+the top of the edges.
+
+An edge or turn-on whose partner may lie outside the record is dropped. A
+true or complement edge with no partner is dropped within a quarter period of
+either end, and a turn-on with no partner turn-off within one period of the
+end where that turn-off would lie. Anything else that cannot be paired is an
+error.
 """
 
 from dataclasses import asdict, dataclass
@@ -14,7 +32,8 @@ from dataclasses import asdict, dataclass
 import click
 import numpy as np
 
-COLUMNS = ("time", "v(ph1)", "v(ph1b)", "v(ph2)", "v(ph2b)")
+COLUMNS         = ("time", "v(ph1)", "v(ph1b)", "v(ph2)", "v(ph2b)")
+LEVEL_TOLERANCE = 0.1     # largest difference of a net's high level from VDD, as a fraction
 
 
 class PhaseError(Exception):
@@ -120,6 +139,71 @@ def _pair(a, b, limit, span, what_a, what_b):
     return a[ia], b[ib]
 
 
+def _phase(t, true, comp, level, limit, span, net):
+    """Turn-on and turn-off times of one phase, each pulse checked in order."""
+    rises, falls_comp = _pair(crossings(t, true, level, True), crossings(t, comp, level, False),
+                              limit, span, f"{net} rises", f"{net}B falls")
+    falls, rises_comp = _pair(crossings(t, true, level, False), crossings(t, comp, level, True),
+                              limit, span, f"{net} falls", f"{net}B rises")
+    on = np.minimum(rises, falls_comp)
+    off = np.maximum(falls, rises_comp)
+
+    # Events in the order of the true net's edges
+    order = np.argsort(np.concatenate([rises, falls]), kind="stable")
+    times = np.concatenate([on, off])[order]
+    kinds = np.concatenate([np.zeros(len(on), int), np.ones(len(off), int)])[order]
+    names = (f"{net} turn-on", f"{net} turn-off")
+    for k in range(len(times) - 1):
+        current, following = names[kinds[k]], names[kinds[k + 1]]
+        if kinds[k] == kinds[k + 1]:
+            raise PhaseError(f"{current} at {times[k] * 1e9:.4f} ns and again at "
+                             f"{times[k + 1] * 1e9:.4f} ns with no {names[1 - kinds[k]]} between")
+        if times[k + 1] <= times[k]:
+            raise PhaseError(f"{following} at {times[k + 1] * 1e9:.4f} ns comes before the "
+                             f"{current} at {times[k] * 1e9:.4f} ns of the previous pulse")
+    return on, off
+
+
+def _alternate(on1, on2):
+    """Check that the turn-ons of the two phases take turns."""
+    times = np.concatenate([on1, on2])
+    kinds = np.concatenate([np.ones(len(on1), int), np.full(len(on2), 2)])
+    order = np.argsort(times, kind="stable")
+    times, kinds = times[order], kinds[order]
+    repeats = np.nonzero(kinds[1:] == kinds[:-1])[0]
+    if len(repeats):
+        k = repeats[0]
+        raise PhaseError(f"PH{kinds[k]} turn-on at {times[k] * 1e9:.4f} ns and again at "
+                         f"{times[k + 1] * 1e9:.4f} ns with no PH{3 - kinds[k]} turn-on between")
+
+
+def _gaps(on, other_on, other_off, span, period, name, other):
+    """Non-overlap at each turn-on of phase name, back to a turn-off of other.
+
+    The partner of a turn-on is the turn-off that ends the latest pulse of the
+    other phase begun at or before it, which comes after the turn-on when the
+    phases overlap. Before the other phase's first turn-on in the record,
+    that is its first turn-off if that comes first.
+    """
+    first_is_off = len(other_off) > 0 and (len(other_on) == 0 or other_off[0] < other_on[0])
+    gaps = []
+    for t in on:
+        j = np.searchsorted(other_on, t, side="right") - 1
+        if j >= 0:
+            k = np.searchsorted(other_off, other_on[j], side="right")
+            if k < len(other_off):
+                gaps.append(t - other_off[k])
+            elif span[1] - t > period:
+                raise PhaseError(f"{name} turn-on at {t * 1e9:.4f} ns while {other} is on, "
+                                 f"with no {other} turn-off in the {period * 1e9:.4g} ns after it")
+        elif first_is_off:
+            gaps.append(t - other_off[0])
+        elif t - span[0] > period:
+            raise PhaseError(f"{name} turn-on at {t * 1e9:.4f} ns with no {other} turn-off "
+                             f"in the {period * 1e9:.4g} ns before it")
+    return np.array(gaps)
+
+
 def measure(time, ph1, ph1b, ph2, ph2b, vdd, min_cycles=3, max_spread=0.01):
     """Non-overlap figures of the waveforms (SI units in, ns out)."""
     t = np.asarray(time, dtype=float)
@@ -136,6 +220,14 @@ def measure(time, ph1, ph1b, ph2, ph2b, vdd, min_cycles=3, max_spread=0.01):
         k = int(np.argmin(np.diff(t) > 0))
         raise PhaseError(f"time not increasing at sample {k + 2} ({float(t[k + 1]):.9g} s)")
 
+    # High level of each net
+    for name, v in zip(COLUMNS[1:], nets):
+        top = float(v.max())
+        if abs(top - vdd) > LEVEL_TOLERANCE * vdd:
+            raise PhaseError(f"{name} reaches {top:.4g} V at most, more than "
+                             f"{LEVEL_TOLERANCE:.0%} from VDD = {vdd:g} V")
+
+    # Period
     level = vdd / 2
     v1, v1b, v2, v2b = nets
     rise1 = crossings(t, v1, level, True)
@@ -149,33 +241,23 @@ def measure(time, ph1, ph1b, ph2, ph2b, vdd, min_cycles=3, max_spread=0.01):
         raise PhaseError(f"PH1 period not stable: spread {spread:.4g} of the mean "
                          f"{period * 1e9:.4f} ns exceeds {max_spread:g}")
 
+    # Turn-on and turn-off of each phase
     span = (t[0], t[-1])
-    quarter, half = period / 4, period / 2
+    on1, off1 = _phase(t, v1, v1b, level, period / 4, span, "PH1")
+    on2, off2 = _phase(t, v2, v2b, level, period / 4, span, "PH2")
+    _alternate(on1, on2)
 
-    def event(true, comp, pick, net, edge_t, edge_c):
-        """Turn-off (pick=max) or turn-on (pick=min) times of one phase."""
-        a, b = _pair(crossings(t, true, level, edge_t == "rises"),
-                     crossings(t, comp, level, edge_c == "rises"),
-                     quarter, span, f"{net} {edge_t}", f"{net}B {edge_c}")
-        return pick(a, b)
-
-    off1 = event(v1, v1b, np.maximum, "PH1", "falls", "rises")
-    on1 = event(v1, v1b, np.minimum, "PH1", "rises", "falls")
-    off2 = event(v2, v2b, np.maximum, "PH2", "falls", "rises")
-    on2 = event(v2, v2b, np.minimum, "PH2", "rises", "falls")
-
-    a, b = _pair(off1, on2, half, span, "PH1 turn-off", "PH2 turn-on")
-    gaps12 = b - a
-    a, b = _pair(off2, on1, half, span, "PH2 turn-off", "PH1 turn-on")
-    gaps21 = b - a
+    # Gaps of both transitions
+    gaps12 = _gaps(on2, on1, off1, span, period, "PH2", "PH1")
+    gaps21 = _gaps(on1, on2, off2, span, period, "PH1", "PH2")
 
     cycles = min(len(gaps12), len(gaps21))
     if cycles < max(min_cycles, 1):
         raise PhaseError(f"too few cycles: {len(gaps12)} PH1->PH2 and {len(gaps21)} "
                          f"PH2->PH1 gaps, at least {max(min_cycles, 1)} of each needed")
-    t12, t21 = gaps12.min(), gaps21.min()
+    t12, t21 = float(gaps12.min()), float(gaps21.min())
     return Phases(t_nov_ns=min(t12, t21) * 1e9, t_nov_12_ns=t12 * 1e9,
-                  t_nov_21_ns=t21 * 1e9, period_ns=period * 1e9, cycles=cycles)
+                  t_nov_21_ns=t21 * 1e9, period_ns=float(period) * 1e9, cycles=cycles)
 
 
 # ----------------------------------------------------------------------------
@@ -197,7 +279,8 @@ def _vdd(text):
 @click.command()
 @click.argument("path", metavar="PHASES_TXT")
 @click.option("--vdd", default=None, metavar="VOLTS",
-              help="Supply voltage; crossings are taken at VDD/2.")
+              help="Supply voltage; crossings are taken at VDD/2, and the top of each "
+                   f"net's swing must lie within {LEVEL_TOLERANCE:.0%} of it.")
 @click.option("--cycles", "min_cycles", default=3, show_default=True,
               type=click.IntRange(min=1), help="Least gaps needed in each transition.")
 @click.option("--period-spread", default=0.01, show_default=True,
