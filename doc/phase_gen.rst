@@ -92,13 +92,19 @@ each at 27 C.
 ===========
 
 While EN is high, PH1 is high during the high half of CLK and PH2 during the
-low half, with a gap between them. Non-overlap is the least, over both
-transitions and every measured cycle, of the time from one phase turning off
-to the other turning on. A phase turns off at the later of its true net
-falling through VDD/2 and its complement rising through VDD/2, and turns on
-at the earlier of its true net rising and its complement falling.
+low half, with a gap between them. A phase turns off at the later of its true
+net falling through VDD/2 and its complement rising through VDD/2, and turns
+on at the earlier of its true net rising and its complement falling. At each
+turn-on of one phase, the gap runs back to the turn-off that ends the latest
+pulse of the other phase. If the other phase is still on at that turn-on, its
+turn-off comes later and the gap is negative. Non-overlap is the least gap
+over both transitions and every measured cycle.
+
 ``fumsizer.measure.phases`` computes it from the waveforms that the phases
-testbench writes.
+testbench writes. It refuses a record in which the top of any phase net's
+swing differs from the supply by more than 10 percent, in which the turn-ons
+of the two phases do not alternate, or in which a turn-on inside the record
+has no turn-off of the other phase to pair with.
 
 While EN is low, ENB holds both NOR outputs low, so PH1 and PH2 stay low and
 PH1B and PH2B stay high whatever CLK does.
@@ -106,11 +112,14 @@ PH1B and PH2B stay high whatever CLK does.
 5 Results
 =========
 
-The figures below come from the ``signoff run`` of ``.ci/run`` on a clean
-clone of commit df56108, on the extracted layout. The phases testbench drives
-CLK at 1 MHz, loads each of the four phase nets with 20 fF, skips three clock
-periods after EN rises and measures six. Non-overlap is given over 30
-mismatch samples at each corner, and energy at the corner without mismatch.
+The figures below come from ``make views`` and ``signoff run -j 4
+signoff/harvester.toml``, run on 2026-12-21 on the extracted layout, with
+phase_gen and its testbench as in commit cbd7c1a and the non-overlap
+measurement as committed in 66cc5d3. The old measurement, read on the same
+waveforms, differs from it by less than 5e-5 ns. The phases testbench drives CLK at 1 MHz, loads each of the
+four phase nets with 20 fF, skips three clock periods after EN rises and
+measures six. Non-overlap is given over 30 mismatch samples at each corner,
+and energy at the corner without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -138,17 +147,18 @@ mismatch samples at each corner, and energy at the corner without mismatch.
 
 The locked row t_nov of at least 1 ns is met at every corner and sample. The
 target of 2 to 4 ns at ff_hot is met. The project's stretch row holds the
-switched capacitance to the 20 fF line of the quiescent budget and is missed
-by a factor of five. That figure counts the phase drivers and 44 fF of
+switched capacitance to 20 fF, the line that revision 2 of the plan's
+quiescent budget gave the cell, and is missed by a factor of five. Revision 3
+gives the cell a line of 40 fF, which the figure also misses. That figure counts the phase drivers and 44 fF of
 extracted wiring, while the budget books the drivers and the phase spine in
 lines of their own. It stays on the pending list.
 
 The project row t_nov_loaded runs the same testbench with 62.5 fF on each
 phase net, a quarter of everything downstream that the quiescent budget books
 (switch gates, drivers, spine and multiplexers), at each corner without
-mismatch. In a ``signoff run`` on the sources of commit a5205f4, non-overlap
-read 4.84 ns at tt, 7.70 ns at ss_cold and 3.53 ns
-at ff_hot, so a heavier load lengthens the gap rather than closing it.
+mismatch. In the same run, non-overlap read 4.84 ns at tt, 7.70 ns at
+ss_cold and 3.53 ns at ff_hot, so a heavier load lengthens the gap rather
+than closing it.
 
 The margin of 2.1 ns over the 1 ns limit at ff_hot is what the multiplexers,
 switch drivers and bootstrap cells of the switch matrix may take before the
@@ -157,9 +167,10 @@ exist.
 
 The same testbench on the schematic netlist, which carries no wiring and no
 junction areas, gives 34 fF at tt and 45 fF at ff_hot (``signoff sim
---schematic`` on the same sources, without mismatch). The layout therefore
-adds 47 fF at tt and 56 fF at ff_hot in wiring and junctions, and the gates
-and crowbar current of the devices account for the rest. The receiver gates
+--schematic`` on the sources of commit df56108, without mismatch). The
+layout therefore adds 47 fF at tt and 56 fF at ff_hot in wiring and
+junctions, and the gates and crowbar current of the devices account for the
+rest. The receiver gates
 that load the delay resistors are the largest single part, about 7.5 fF in
 each path by their area. Trading that capacitance for more resistance widens
 the cell for a few femtofarads, so the miss is a question for the budget
@@ -220,8 +231,9 @@ with ``make crossings`` on commit df56108 sources. Every crossing meets the
 ===============
 
 The fault ``nov_bypass`` feeds each driver chain from its NOR output in
-schematic and layout, so only the loop sets the gap. In the same run it gave
-the figures below, and spec:t_nov failed.
+schematic and layout, so only the loop sets the gap. In the sign-off run of
+section 5 it gave the figures below. Non-overlap fell below 1 ns in 60 of the
+90 samples, so spec:t_nov failed and the fault was caught.
 
 .. list-table::
    :header-rows: 1
