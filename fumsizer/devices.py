@@ -2,7 +2,6 @@
 # devices.py    Switch tables of the kit's devices
 # ----------------------------------------------------------------------------
 
-import bisect
 import math
 import os
 import re
@@ -16,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import click
+import numpy as np
 
 KIT       = "sky130"
 PDK       = "sky130A"
@@ -567,22 +567,31 @@ class DeviceTables:
 
     def resistance(self, device, length, corner, node_voltage):
         """Switch resistance in ohm um, log-linear between the two nearest nodes."""
-        corner, device, length = self._key(device, length, corner)
+        return float(self.resistances([(device, length)], corner, [node_voltage])[0, 0])
+
+    def resistances(self, devices, corner, node_voltages):
+        """resistance of each (device, length) of devices, a column each, at each node voltage, a row each."""
         try:
-            voltage = float(node_voltage)
+            voltages = np.array([float(voltage) for voltage in node_voltages])
         except (TypeError, ValueError):
-            raise DeviceError(f"{self.path}: node voltage {node_voltage!r} is not a number") from None
-        if not NODES_V[0] <= voltage <= NODES_V[-1]:
-            raise DeviceError(f"{self.path}: node voltage {voltage:.4g} V is outside the table "
+            raise DeviceError(f"{self.path}: node voltages {node_voltages!r} are not all numbers") from None
+        outside = ~((voltages >= NODES_V[0]) & (voltages <= NODES_V[-1]))
+        if outside.any():
+            raise DeviceError(f"{self.path}: node voltage {voltages[outside][0]:.4g} V is outside the table "
                               f"({NODES_V[0]:g} V to {NODES_V[-1]:g} V)")
-        logarithms = self._logarithms.get((corner, device, length))
-        if logarithms is None:
-            logarithms = [math.log(self._values[corner, device, length, RESISTANCE, node]) for node in NODES_V]
-            self._logarithms[corner, device, length] = logarithms
-        index = min(bisect.bisect_right(NODES_V, voltage) - 1, len(NODES_V) - 2)
-        low, high = NODES_V[index], NODES_V[index + 1]
-        below, above = logarithms[index], logarithms[index + 1]
-        return math.exp(below + (voltage - low) / (high - low) * (above - below))
+        nodes = np.array(NODES_V)
+        index = np.minimum(np.searchsorted(nodes, voltages, side="right") - 1, len(NODES_V) - 2)
+        share = (voltages - nodes[index]) / (nodes[index + 1] - nodes[index])
+        found = np.empty((len(voltages), len(devices)))
+        for column, (device, length) in enumerate(devices):
+            key = self._key(device, length, corner)
+            logarithms = self._logarithms.get(key)
+            if logarithms is None:
+                logarithms = np.log([self._values[(*key, RESISTANCE, node)] for node in NODES_V])
+                self._logarithms[key] = logarithms
+            below, above = logarithms[index], logarithms[index + 1]
+            found[:, column] = np.exp(below + share * (above - below))
+        return found
 
     def gate_capacitance(self, device, length, corner):
         """Gate capacitance in F/um."""

@@ -5,6 +5,7 @@
 import math
 from dataclasses import dataclass, field
 from fractions import Fraction
+from typing import NamedTuple
 
 import numpy as np
 
@@ -122,8 +123,7 @@ def input_capacitor_loss(port_current, input_capacitance, frequency):
 RAILS = (GROUND, OUTPUT)
 
 
-@dataclass(frozen=True)
-class Switch:
+class Switch(NamedTuple):
     phase: str
     node: str
     capacitor: str
@@ -214,6 +214,17 @@ class NetworkModel:
         zero = {phase: {node: 0.0 for node in nodes} for phase, nodes in self.node_maps.items()}
         self.places = [(item.phase, item.node, item.capacitor, item.multiplier)
                        for item in switches(network, zero, self.exact_multipliers)]
+        self.place_maps = [self.node_maps[phase][node] for phase, node, _, _ in self.places]
+        self.pump_squares = {}
+        self.affine = {}
+
+    def squares(self, pumps):
+        """Sum of squared charge multipliers of each pump's capacitors."""
+        key = tuple(pump.name for pump in pumps)
+        if key not in self.pump_squares:
+            self.pump_squares[key] = [sum(self.multipliers.get(c, 0.0) ** 2 for stage in pump.stages
+                                          for c in stage.capacitors) for pump in pumps]
+        return self.pump_squares[key]
 
     def plate_steps(self, port_voltages):
         return self.steps @ np.asarray(port_voltages, dtype=float)
@@ -230,9 +241,10 @@ class NetworkModel:
 
     def switches(self, port_voltages):
         """The switches of the network at the given port voltages, as switches gives them."""
-        nodes = self.node_potentials(port_voltages)
-        return [Switch(phase, node, capacitor, multiplier, nodes[phase][node])
-                for phase, node, capacitor, multiplier in self.places]
+        voltages = [float(v) for v in port_voltages]
+        potentials = [sum(c * v for c, v in zip(coefficients, voltages)) for coefficients in self.place_maps]
+        return [Switch(phase, node, capacitor, multiplier, potential)
+                for (phase, node, capacitor, multiplier), potential in zip(self.places, potentials)]
 
 
 # ----------------------------------------------------------------------------
@@ -260,83 +272,143 @@ class FullPoint:
     plate_steps: dict = field(default_factory=dict)
 
 
-def solve_small(matrix, sides):
-    """Solutions of a small dense system for each right-hand side, or None where it is singular."""
-    count = len(matrix)
-    rows = [list(row) + [side[k] for side in sides] for k, row in enumerate(matrix)]
-    for col in range(count):
-        pivot = max(range(col, count), key=lambda r: abs(rows[r][col]))
-        if rows[pivot][col] == 0:
-            return None
-        rows[col], rows[pivot] = rows[pivot], rows[col]
-        lead = rows[col][col]
-        rows[col] = [value / lead for value in rows[col]]
-        for r in range(count):
-            if r != col and rows[r][col] != 0:
-                factor = rows[r][col]
-                rows[r] = [a - factor * b for a, b in zip(rows[r], rows[col])]
-    return [[rows[k][count + case] for k in range(count)] for case in range(len(sides))]
+def balance(linear, open_circuit, source, input_capacitances, load_resistance, frequencies, plate_capacitances,
+            output_resistances):
+    """Load current, port voltages and currents, plate loss and input-capacitor loss at each point.
 
-
-def balance(linear, open_circuit, source, input_capacitances, load_resistance, frequency, plate_capacitance,
-            output_resistance):
-    """Load current, port voltages, plate loss and input-capacitor loss of the operating point.
-
-    With the load current I given, the port voltages solve a linear system, so
-    they and the port currents are affine in I. The power drawn, the plate
-    loss and the input-capacitor loss are then quadratic in I, and the balance
-    of the power drawn less those losses against I^2 (R_L + R_OUT) is a
+    Points are the rows of frequencies, plate_capacitances and
+    output_resistances, and of input_capacitances (a column a port). With the
+    load current I given, the port voltages solve a linear system, so they
+    and the port currents are affine in I. The power drawn, the plate loss
+    and the input-capacitor loss are then quadratic in I, and the balance of
+    the power drawn less those losses against I^2 (R_L + R_OUT) is a
     quadratic equation. Of its roots the greater whose port voltages and
     currents are all positive is taken, the lesser lying near zero load.
-    Returns the load current, port voltages and currents, plate loss and
-    input-capacitor loss.
+    Returns arrays of the load current, port voltages, port currents, plate
+    loss and input-capacitor loss, and a list with the reason that each point
+    has no operating point, or None where it has one.
     """
-    ports = range(len(open_circuit))
-    ratios, coupling, squares = linear.ratio_list, linear.coupling_list, linear.step_square_list
-    drive = plate_capacitance * frequency
-    system = [[(k == j) + source[k] * drive * coupling[k][j] for j in ports] for k in ports]
-    solved = solve_small(system, [open_circuit, [source[j] * ratios[j] for j in ports]])
-    if solved is None:
-        raise LossError(f"{linear.network.label}: the plate charge leaves the port voltages undetermined")
-
-    # Port voltages v0 - v1 I and currents i0 + i1 I
-    v0, v1 = solved
-    i0 = [drive * sum(coupling[k][j] * v0[j] for j in ports) for k in ports]
-    i1 = [ratios[k] - drive * sum(coupling[k][j] * v1[j] for j in ports) for k in ports]
+    frequencies = np.asarray(frequencies, dtype=float)
+    drive = np.asarray(plate_capacitances, dtype=float) * frequencies
+    points, ports = len(drive), len(open_circuit)
+    open_circuit = np.asarray(open_circuit, dtype=float)
+    source = np.asarray(source, dtype=float)
+    ratios = np.asarray(linear.ratio_list, dtype=float)
+    coupling = np.asarray(linear.coupling_list, dtype=float).reshape(ports, ports)
+    squares = np.asarray(linear.step_square_list, dtype=float).reshape(ports, ports)
+    reasons = [None] * points
 
     def form(a, b):
-        return sum(a[j] * squares[j][k] * b[k] for j in ports for k in ports)
+        return np.einsum("pj,jk,pk->p", a, squares, b)
+
+    # Port voltages v0 - v1 I and currents i0 + i1 I
+    system = np.eye(ports) + (source[:, None] * coupling)[None, :, :] * drive[:, None, None]
+    sides = np.broadcast_to(np.stack([open_circuit, source * ratios], axis=1), (points, ports, 2))
+    solved = np.full((points, ports, 2), np.nan)
+    determinants = np.linalg.det(system)
+    regular = np.isfinite(determinants) & (np.abs(determinants) > 1e-12)
+    if regular.any():
+        solved[regular] = np.linalg.solve(system[regular], sides[regular])
+    for point in np.nonzero(~regular)[0]:
+        reasons[point] = "the plate charge leaves the port voltages undetermined"
+    v0, v1 = solved[:, :, 0], solved[:, :, 1]
+    i0 = drive[:, None] * (v0 @ coupling.T)
+    i1 = ratios[None, :] - drive[:, None] * (v1 @ coupling.T)
 
     # Balance h0 + h1 I + h2 I^2 = 0
-    inputs = [1 / (2 * c * frequency) for c in input_capacitances]
-    h0 = (sum(v0[k] * i0[k] for k in ports) - drive * form(v0, v0)
-          - sum(inputs[k] * i0[k] ** 2 for k in ports))
-    h1 = (sum(v0[k] * i1[k] - v1[k] * i0[k] for k in ports) + 2 * drive * form(v0, v1)
-          - sum(2 * inputs[k] * i0[k] * i1[k] for k in ports))
-    h2 = (-sum(v1[k] * i1[k] for k in ports) - drive * form(v1, v1)
-          - sum(inputs[k] * i1[k] ** 2 for k in ports) - output_resistance - load_resistance)
+    inputs = 1 / (2 * np.asarray(input_capacitances, dtype=float).reshape(points, ports) * frequencies[:, None])
+    h0 = (v0 * i0).sum(axis=1) - drive * form(v0, v0) - (inputs * i0 ** 2).sum(axis=1)
+    h1 = ((v0 * i1 - v1 * i0).sum(axis=1) + 2 * drive * form(v0, v1) - (2 * inputs * i0 * i1).sum(axis=1))
+    h2 = (-(v1 * i1).sum(axis=1) - drive * form(v1, v1) - (inputs * i1 ** 2).sum(axis=1)
+          - np.asarray(output_resistances, dtype=float) - load_resistance)
     discriminant = h1 * h1 - 4 * h2 * h0
-    if h2 >= 0 or discriminant < 0:
-        raise LossError(f"{linear.network.label}: the losses exceed the power drawn at every load current")
-    roots = sorted({(-h1 - math.sqrt(discriminant)) / (2 * h2), (-h1 + math.sqrt(discriminant)) / (2 * h2)},
-                   reverse=True)
+    solvable = regular & (h2 < 0) & (discriminant >= 0)
+    for point in np.nonzero(regular & ~solvable)[0]:
+        reasons[point] = "the losses exceed the power drawn at every load current"
+    root = np.sqrt(np.where(solvable, discriminant, 0.0))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        candidates = [(-h1 - root) / (2 * h2), (-h1 + root) / (2 * h2)]
+    candidates = [np.maximum(*candidates), np.minimum(*candidates)]
 
-    reason = "no load current above zero balances the power"
-    for load_current in roots:
-        port_voltages = [v0[k] - v1[k] * load_current for k in ports]
-        port_currents = [i0[k] + i1[k] * load_current for k in ports]
-        if load_current <= 0:
+    # Greater root with every port voltage and current above zero
+    load_current = np.full(points, np.nan)
+    found = ~solvable
+    failures = [None] * points
+    for current in candidates:
+        voltages = v0 - v1 * current[:, None]
+        currents = i0 + i1 * current[:, None]
+        collapsed = voltages.min(axis=1) <= 0
+        starved = currents.min(axis=1) <= 0
+        valid = ~found & (current > 0) & ~collapsed & ~starved
+        for point in np.nonzero(~found & (current > 0) & ~valid)[0]:
+            failures[point] = failures[point] or (
+                f"a port collapses below 0 V at {current[point] * 1e6:.4g} uA out" if collapsed[point] else
+                f"a port delivers no current at {current[point] * 1e6:.4g} uA out")
+        load_current[valid] = current[valid]
+        found |= valid
+    for point in np.nonzero(solvable & np.isnan(load_current))[0]:
+        reasons[point] = failures[point] or "no load current above zero balances the power"
+
+    voltages = v0 - v1 * load_current[:, None]
+    currents = i0 + i1 * load_current[:, None]
+    plate = drive * form(voltages, voltages)
+    input_loss = (inputs * currents ** 2).sum(axis=1)
+    return load_current, voltages, currents, plate, input_loss, reasons
+
+
+def full_points(linear, pumps, ratios, load_resistance, capacitances, frequencies, alpha, input_capacitances,
+                fsl_resistances, quiescent_powers):
+    """full_point at each point given by the rows of the other arguments; a LossError where none is reached.
+
+    capacitances, frequencies and quiescent_powers hold one value a point, and
+    input_capacitances and fsl_resistances one row a point with a column a
+    port.
+    """
+    capacitances = np.asarray(capacitances, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    points, ports = len(capacitances), len(pumps)
+    ssl = np.outer(1 / (capacitances * frequencies), linear.squares(pumps))
+    fsl = np.asarray(fsl_resistances, dtype=float).reshape(points, ports)
+    output_resistance = np.hypot(ssl, fsl)
+    plate_capacitances = alpha * capacitances
+    open_circuit = [float(pump.open_circuit) for pump in pumps]
+    source = [float(pump.resistance) for pump in pumps]
+    load_current, voltages, currents, plate, inputs, reasons = balance(
+        linear, open_circuit, source, input_capacitances, load_resistance, frequencies, plate_capacitances,
+        output_resistance.sum(axis=1))
+
+    available = tuple(pump.open_circuit ** 2 / (4 * pump.resistance) for pump in pumps)
+    steps = voltages @ np.asarray(linear.step_list, dtype=float).reshape(-1, ports).T
+    found = []
+    for point in range(points):
+        if reasons[point]:
+            found.append(LossError(f"{linear.network.label}: {reasons[point]}"))
             continue
-        if min(port_voltages) <= 0:
-            reason = f"a port collapses below 0 V at {load_current * 1e6:.4g} uA out"
-            continue
-        if min(port_currents) <= 0:
-            reason = f"a port delivers no current at {load_current * 1e6:.4g} uA out"
-            continue
-        plate = drive * form(port_voltages, port_voltages)
-        input_loss = sum(input_capacitor_loss(i, c, frequency) for i, c in zip(port_currents, input_capacitances))
-        return load_current, port_voltages, port_currents, plate, input_loss
-    raise LossError(f"{linear.network.label}: {reason}")
+        current = float(load_current[point])
+        output_voltage = current * load_resistance
+        output_power = output_voltage * current
+        port_voltages = tuple(voltages[point].tolist())
+        port_currents = tuple(currents[point].tolist())
+        input_powers = tuple(v * i for v, i in zip(port_voltages, port_currents))
+        quiescent = float(quiescent_powers[point])
+        losses = {
+            "charge redistribution": current ** 2 * float(ssl[point].sum()),
+            "switch conduction": current ** 2 * float((output_resistance[point] - ssl[point]).sum()),
+            "bottom plate": float(plate[point]),
+            "input capacitors": float(inputs[point]),
+        }
+        found.append(FullPoint(
+            ratios=tuple(ratios), load_current=current, output_voltage=output_voltage, output_power=output_power,
+            port_voltages=port_voltages, port_currents=port_currents,
+            charge_ratios=tuple(i / current for i in port_currents),
+            input_resistances=tuple(v / i for v, i in zip(port_voltages, port_currents)),
+            input_powers=input_powers, available_powers=available,
+            ssl_resistances=tuple(ssl[point].tolist()), fsl_resistances=tuple(fsl[point].tolist()), losses=losses,
+            quiescent_power=quiescent,
+            conversion_efficiency=100 * output_power / (sum(input_powers) + quiescent),
+            end_to_end_efficiency=100 * output_power / (sum(available) + quiescent),
+            plate_steps=dict(zip(linear.capacitors, steps[point].tolist()))))
+    return found
 
 
 def full_point(network, pumps, ratios, load_resistance, capacitance, frequency, alpha,
@@ -348,40 +420,9 @@ def full_point(network, pumps, ratios, load_resistance, capacitance, frequency, 
     With alpha = 0, infinite input capacitance and no switch resistance this
     is the published model.
     """
-    names = [pump.name for pump in pumps]
-    linear = linear or NetworkModel(network, names)
-    ssl = []
-    for pump in pumps:
-        squares = sum(linear.multipliers.get(c, 0.0) ** 2 for stage in pump.stages for c in stage.capacitors)
-        ssl.append(squares / (capacitance * frequency))
-    output_resistance = [math.hypot(a, b) for a, b in zip(ssl, fsl_resistances)]
-    plate_capacitance = alpha * capacitance
-    open_circuit = [float(pump.open_circuit) for pump in pumps]
-    source = [float(pump.resistance) for pump in pumps]
-    input_capacitances = [float(c) for c in input_capacitances]
-
-    load_current, port_voltages, port_currents, plate, inputs = balance(
-        linear, open_circuit, source, input_capacitances, load_resistance, frequency, plate_capacitance,
-        sum(output_resistance))
-    output_voltage = load_current * load_resistance
-    losses = {
-        "charge redistribution": load_current ** 2 * sum(ssl),
-        "switch conduction": load_current ** 2 * sum(o - s for o, s in zip(output_resistance, ssl)),
-        "bottom plate": plate,
-        "input capacitors": inputs,
-    }
-    output_power = output_voltage * load_current
-    input_powers = tuple(v * i for v, i in zip(port_voltages, port_currents))
-    available = tuple(pump.open_circuit ** 2 / (4 * pump.resistance) for pump in pumps)
-    steps = [sum(row[k] * port_voltages[k] for k in range(len(port_voltages))) for row in linear.step_list]
-    return FullPoint(
-        ratios=tuple(ratios), load_current=load_current, output_voltage=output_voltage, output_power=output_power,
-        port_voltages=tuple(port_voltages), port_currents=tuple(port_currents),
-        charge_ratios=tuple(i / load_current for i in port_currents),
-        input_resistances=tuple(v / i for v, i in zip(port_voltages, port_currents)),
-        input_powers=input_powers, available_powers=available,
-        ssl_resistances=tuple(ssl), fsl_resistances=tuple(fsl_resistances), losses=losses,
-        quiescent_power=quiescent_power,
-        conversion_efficiency=100 * output_power / (sum(input_powers) + quiescent_power),
-        end_to_end_efficiency=100 * output_power / (sum(available) + quiescent_power),
-        plate_steps=dict(zip(linear.capacitors, steps)))
+    linear = linear or NetworkModel(network, [pump.name for pump in pumps])
+    found, = full_points(linear, pumps, ratios, load_resistance, [capacitance], [frequency], alpha,
+                         [input_capacitances], [fsl_resistances], [quiescent_power])
+    if isinstance(found, LossError):
+        raise found
+    return found

@@ -256,7 +256,7 @@ def plot_pairs(result, names, path):
             axes.plot(columns.index(pair[1]), rows.index(pair[0]), "w*", markersize=12)
     axes.plot(columns.index(result.design.pair[1]), rows.index(result.design.pair[0]), "rs", fillstyle="none", markersize=16)
     figure.colorbar(image, ax=axes)
-    figure.tight_layout()
+    figure.subplots_adjust(left=0.11, right=0.98, bottom=0.09, top=0.94)
     figure.savefig(path, dpi=100)
     plt.close(figure)
 
@@ -282,7 +282,7 @@ def plot_losses(result, path):
     for axes in (top, bottom):
         axes.set_xscale("log")
         axes.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
+    figure.subplots_adjust(left=0.1, right=0.97, bottom=0.08, top=0.95, hspace=0.08)
     figure.savefig(path, dpi=100)
     plt.close(figure)
 

@@ -8,6 +8,7 @@ import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -206,8 +207,7 @@ def mim_side(capacitance, choices):
 # Switches
 # ----------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class SizedSwitch:
+class SizedSwitch(NamedTuple):
     switch: losses.Switch
     pump: str
     device: str
@@ -240,53 +240,100 @@ def device_merits(tables, choices, corners, frequency, lengths):
     return merits
 
 
-def choose_device(tables, switch, choices, corners, frequency, lengths, merits=None):
-    """Device, length and gate drive of one switch, for least gate energy and leakage.
+def choose_devices(tables, potentials, choices, corners, frequencies, lengths, merits=None):
+    """Device, length, gate drive and resistance per width of a switch at each node potential.
 
-    A plain NMOS or PMOS serves where its resistance at the resistance corner
-    is under the band limit. Elsewhere the switch gets a bootstrapped NMOS
-    gate, whose resistance is taken as that of an NMOS with its source at
-    0 V, the body effect of a raised source not modelled. merits are those of
-    device_merits at the same arguments, found here when not given.
+    Each switch takes the candidate of least gate energy and leakage at its
+    resistance. A plain NMOS or PMOS serves where its resistance at the
+    resistance corner is under the band limit. Elsewhere the switch gets a
+    bootstrapped NMOS gate, whose resistance is taken as that of an NMOS with
+    its source at 0 V, the body effect of a raised source not modelled.
+    frequencies is one frequency or one a potential. merits maps a frequency
+    to its device_merits and is filled here where one is missing. Two
+    candidates of equal least merit are refused as undecided.
     """
-    merits = merits or device_merits(tables, choices, corners, frequency, lengths)
-    candidates = []
-    for device in DEVICES:
-        for length in lengths:
-            if device.startswith("pfet") and length < LEAST_PMOS_LENGTH:
+    potentials = np.asarray(potentials, dtype=float)
+    frequencies = np.broadcast_to(np.asarray(frequencies, dtype=float), potentials.shape)
+    merits = {} if merits is None else merits
+    for frequency in set(frequencies.tolist()):
+        if frequency not in merits:
+            merits[frequency] = device_merits(tables, choices, corners, frequency, lengths)
+
+    # Plain candidates, then bootstrapped ones, each costed where it may serve
+    plain = [(device, length, False) for device in DEVICES for length in lengths
+             if not (device.startswith("pfet") and length < LEAST_PMOS_LENGTH)]
+    boosted = [("nfet_01v8", length, True) for length in lengths]
+    candidates = plain + boosted
+    corner = choices.resistance_corner
+    resistivities = np.hstack([
+        tables.resistances([candidate[:2] for candidate in plain], corner, potentials),
+        np.broadcast_to(tables.resistances([candidate[:2] for candidate in boosted], corner, [0.0]),
+                        (len(potentials), len(boosted)))])
+    factors = np.array([[merits[frequency][candidate] for candidate in candidates]
+                        for frequency in frequencies.tolist()]).reshape(len(potentials), len(candidates))
+    usable = np.zeros(resistivities.shape, dtype=bool)
+    usable[:, :len(plain)] = resistivities[:, :len(plain)] <= choices.band_limit
+    usable[:, len(plain):] = ~usable[:, :len(plain)].any(axis=1)[:, None]
+    costs = np.where(usable, np.sqrt(resistivities) * factors, np.inf)
+
+    # Least cost, refused where two candidates share it
+    best = np.argmin(costs, axis=1)
+    if len(candidates) > 1 and len(potentials):
+        two = np.partition(costs, 1, axis=1)[:, :2]
+        tied = np.nonzero(two[:, 0] == two[:, 1])[0]
+        if len(tied):
+            row = tied[0]
+            raise SizingError(f"two choices tie at {two[row, 0]:.6g} for a switch at {potentials[row]:.4g} V")
+    chosen = resistivities[np.arange(len(potentials)), best].tolist()
+    return [(*candidates[index], resistivity) for index, resistivity in zip(best.tolist(), chosen)]
+
+
+def choose_device(tables, switch, choices, corners, frequency, lengths, merits=None):
+    """choose_devices for one switch."""
+    return choose_devices(tables, [switch.potential], choices, corners, frequency, lengths, merits)[0]
+
+
+def size_switch_rows(rows, pump_of, targets, tables, choices, corners, frequencies, lengths, merits=None):
+    """size_switches at several points, a row of switches of the same places at each.
+
+    targets holds the targets of each row and frequencies its frequency.
+    """
+    if not rows:
+        return []
+    places = rows[0]
+    count = len(places)
+    potentials = [switch.potential for row in rows for switch in row]
+    chosen = choose_devices(tables, potentials, choices, corners, np.repeat(frequencies, count), lengths, merits)
+
+    # Widths W_i = lambda a_i sqrt(rho_i), one lambda for each pump of each row
+    charges = np.array([float(switch.multiplier) for switch in places])
+    resistivities = np.array([choice[3] for choice in chosen]).reshape(len(rows), count)
+    weights = charges[None, :] * np.sqrt(resistivities)
+    pumps = [pump_of[switch.capacitor] for switch in places]
+    sized_rows = []
+    for r, row in enumerate(rows):
+        sized = []
+        for pump, target in targets[r].items():
+            members = [k for k in range(count) if pumps[k] == pump]
+            if not members:
                 continue
-            resistivity = tables.resistance(device, length, choices.resistance_corner, switch.potential)
-            if resistivity <= choices.band_limit:
-                candidates.append((device, length, False, resistivity))
-    if not candidates:
-        for length in lengths:
-            resistivity = tables.resistance("nfet_01v8", length, choices.resistance_corner, 0.0)
-            candidates.append(("nfet_01v8", length, True, resistivity))
-    return least(candidates, key=lambda candidate: math.sqrt(candidate[3]) * merits[candidate[:3]])
+            scale = 2 * float(weights[r, members].sum()) / target
+            for k in members:
+                sized.append(SizedSwitch(row[k], pump, *chosen[r * count + k],
+                                         max(choices.least_width, scale * float(weights[r, k]))))
+        sized_rows.append(sized)
+    return sized_rows
 
 
-def size_switches(switches, pump_of, targets, tables, choices, corners, frequency, lengths):
+def size_switches(switches, pump_of, targets, tables, choices, corners, frequency, lengths, merits=None):
     """Widths for least gate energy at each pump's R_FSL target.
 
     For a fixed R_FSL = 2 sum(rho_i a_i^2 / W_i) the sum of widths is least
     with W_i = lambda a_i sqrt(rho_i), lambda = 2 sum(a_i sqrt(rho_i)) / R_FSL.
+    merits maps a frequency to its device_merits, as choose_devices takes it.
     """
-    merits = device_merits(tables, choices, corners, frequency, lengths)
-    chosen, found = [], {}
-    for switch in switches:
-        if switch.potential not in found:
-            found[switch.potential] = choose_device(tables, switch, choices, corners, frequency, lengths, merits)
-        chosen.append((switch, found[switch.potential]))
-    sized = []
-    for pump, target in targets.items():
-        members = [(switch, choice, float(switch.multiplier) * math.sqrt(choice[3]))
-                   for switch, choice in chosen if pump_of[switch.capacitor] == pump]
-        if not members:
-            continue
-        scale = 2 * sum(weight for _, _, weight in members) / target
-        for switch, choice, weight in members:
-            sized.append(SizedSwitch(switch, pump, *choice, max(choices.least_width, scale * weight)))
-    return sized
+    return size_switch_rows([switches], pump_of, [targets], tables, choices, corners, [frequency], lengths,
+                            merits)[0]
 
 
 def gate_capacitance(sized, tables, corner, choices):
@@ -347,6 +394,8 @@ class Designer:
         self.lengths = (0.15, 0.25, 0.35)
         self.pump_of = {c: pump.name for pump in self.pumps for stage in pump.stages for c in stage.capacitors}
         self.models = {}
+        self.merits = {}
+        self.evaluations = {}               # (pair, chain, C, f): Evaluation or LossError
 
     def pairs(self):
         return list(itertools.product(*(sorted(found) for found in self.configurations)))
@@ -362,42 +411,90 @@ class Designer:
     def fixed_capacitance(self):
         return sum(value for _, value in self.choices.budget_lines)
 
-    def evaluate(self, pair, capacitance, frequency, chain=None, input_capacitances=None):
+    def evaluate(self, pair, capacitance, frequency, chain=None):
+        """The design point of a pair, sized for it."""
+        found, = self.evaluate_points(pair, [(capacitance, frequency)], chain)
+        if isinstance(found, losses.LossError):
+            raise found
+        return found
+
+    def evaluate_points(self, pair, points, chain=None):
+        """evaluate at each (C, f) of points, a LossError where a point is not reached.
+
+        Points found before are given again, and the rest are sized together.
+        """
         chain = tuple(chain or self.topology.chain)
+        keys = [(tuple(pair), chain, float(c), float(f)) for c, f in points]
+        missing = list(dict.fromkeys(key for key in keys if key not in self.evaluations))
+        if missing:
+            found = self.sized_points(tuple(pair), chain, [key[2:] for key in missing])
+            self.evaluations.update(zip(missing, found))
+        return [self.evaluations[key] for key in keys]
+
+    def sized_points(self, pair, chain, points):
         choices = self.choices
         network, linear = self.network(pair, chain)
         load = self.topology.load_resistance
         typical = self.corners[choices.typical_corner]
         hot = self.corners[choices.energy_corner]
-        unbounded = (math.inf,) * len(self.pumps)
+        ports = len(self.pumps)
+        capacitances = [c for c, _ in points]
+        frequencies = [f for _, f in points]
+        unbounded = np.full((len(points), ports), np.inf)
 
-        first = losses.full_point(network, self.pumps, pair, load, capacitance, frequency, choices.alpha,
-                                  unbounded, (0.0,) * len(self.pumps), linear=linear)
-        found = linear.switches(first.port_voltages)
-        targets = {name: choices.fsl_share * ssl for name, ssl in zip(self.names, first.ssl_resistances)}
-        try:
-            sized = size_switches(found, self.pump_of, targets, self.tables, choices, self.corners, frequency,
-                                  self.lengths)
-        except DeviceError as error:
-            raise losses.LossError(f"{network.label}: a switch can't be sized at {capacitance * 1e12:g} pF, "
-                                   f"{frequency / 1e6:.4g} MHz: {error}") from None
-        fsl = tuple(losses.fsl_resistance([item for item in sized if item.pump == name]) for name in self.names)
+        # Switches sized at the operating point without switch and input losses
+        firsts = losses.full_points(linear, self.pumps, pair, load, capacitances, frequencies, choices.alpha,
+                                    unbounded, np.zeros((len(points), ports)), np.zeros(len(points)))
+        results, sized_of, fsl, gates_typical, gates_hot, leakage_hot = {}, {}, {}, {}, {}, {}
+        rows, targets, reached = [], [], []
+        for k, (first, (capacitance, frequency)) in enumerate(zip(firsts, points)):
+            if isinstance(first, losses.LossError):
+                results[k] = first
+                continue
+            switches = linear.switches(first.port_voltages)
+            try:
+                self.tables.resistances([("nfet_01v8", self.lengths[0])], choices.resistance_corner,
+                                        [switch.potential for switch in switches])
+            except DeviceError as error:
+                results[k] = losses.LossError(f"{network.label}: a switch can't be sized at "
+                                              f"{capacitance * 1e12:g} pF, {frequency / 1e6:.4g} MHz: {error}")
+                continue
+            rows.append(switches)
+            targets.append({name: choices.fsl_share * ssl for name, ssl in zip(self.names, first.ssl_resistances)})
+            reached.append(k)
+        sized_rows = size_switch_rows(rows, self.pump_of, targets, self.tables, choices, self.corners,
+                                      [frequencies[k] for k in reached], self.lengths, self.merits)
+        for k, sized in zip(reached, sized_rows):
+            sized_of[k] = tuple(sized)
+            fsl[k] = [losses.fsl_resistance([item for item in sized if item.pump == name]) for name in self.names]
+            gates_typical[k] = gate_capacitance(sized, self.tables, choices.typical_corner, choices)
+            gates_hot[k] = gate_capacitance(sized, self.tables, choices.energy_corner, choices)
+            leakage_hot[k] = switch_leakage(sized, self.tables, choices.energy_corner, hot.vdd)
 
-        gates_typical = gate_capacitance(sized, self.tables, choices.typical_corner, choices)
-        gates_hot = gate_capacitance(sized, self.tables, choices.energy_corner, choices)
-        leakage_hot = switch_leakage(sized, self.tables, choices.energy_corner, hot.vdd)
-        quiescent = (gates_typical + self.fixed_capacitance()) * typical.vdd ** 2 * frequency
-
-        if input_capacitances is None:
-            sizing_point = losses.full_point(network, self.pumps, pair, load, capacitance, frequency, choices.alpha,
-                                             unbounded, fsl, quiescent, linear=linear)
-            input_capacitances = tuple(
-                input_capacitance(current, power, frequency, choices.input_loss_share)
-                for current, power in zip(sizing_point.port_currents, sizing_point.input_powers))
-        point = losses.full_point(network, self.pumps, pair, load, capacitance, frequency, choices.alpha,
-                                  input_capacitances, fsl, quiescent, linear=linear)
-        return Evaluation(pair, chain, capacitance, frequency, point, tuple(sized), tuple(input_capacitances),
-                          gates_typical, gates_hot, leakage_hot, quiescent)
+        # Input capacitors at the point with switch losses, then the point with both
+        live = sorted(sized_of)
+        if live:
+            quiescent = [(gates_typical[k] + self.fixed_capacitance()) * typical.vdd ** 2 * frequencies[k]
+                         for k in live]
+            arguments = (linear, self.pumps, pair, load, [capacitances[k] for k in live],
+                         [frequencies[k] for k in live], choices.alpha)
+            sizing_points = losses.full_points(*arguments, unbounded[:len(live)], [fsl[k] for k in live], quiescent)
+            inputs = {}
+            for k, sizing_point in zip(live, sizing_points):
+                if isinstance(sizing_point, losses.LossError):
+                    results[k] = sizing_point
+                    continue
+                inputs[k] = tuple(input_capacitance(current, power, frequencies[k], choices.input_loss_share)
+                                  for current, power in zip(sizing_point.port_currents, sizing_point.input_powers))
+            finals = losses.full_points(*arguments, [inputs.get(k, (np.inf,) * ports) for k in live],
+                                        [fsl[k] for k in live], quiescent)
+            for k, point, power in zip(live, finals, quiescent):
+                if k in results:
+                    continue
+                results[k] = point if isinstance(point, losses.LossError) else Evaluation(
+                    pair, chain, capacitances[k], frequencies[k], point, sized_of[k], inputs[k],
+                    gates_typical[k], gates_hot[k], leakage_hot[k], power)
+        return [results[k] for k in range(len(points))]
 
     def in_window(self, evaluation):
         return all(within_window(r, pump.resistance, self.choices.design_window)
@@ -541,17 +638,24 @@ def size(designer, progress=lambda text: None):
     progress(f"chain order {' '.join(chain)}")
 
     # Capacitance and frequency
+    # Every pair at every grid point, a pair at a time, so that each network's
+    # points are solved together
+    points = list(itertools.product(choices.capacitances, choices.frequencies))
+    pairs = designer.pairs()
+    for index, pair in enumerate(pairs, start=1):
+        designer.evaluate_points(pair, points, chain)
+        if index % len(designer.configurations[-1]) == 0:
+            progress(f"grid {index} of {len(pairs)} pairs at {len(points)} points")
+
     grid, errors = [], []
-    total = len(choices.capacitances) * len(choices.frequencies)
-    for index, (c, f) in enumerate(itertools.product(choices.capacitances, choices.frequencies), start=1):
+    total = len(points)
+    for index, (c, f) in enumerate(points, start=1):
         try:
             evaluation, margin = designer.design_pair(c, f, chain)
             grid.append((c, f, evaluation.pair, evaluation.point.end_to_end_efficiency, margin))
         except NoPairError as error:
             grid.append((c, f, None, None, None))
             errors.append(error)
-        if index % len(choices.frequencies) == 0:
-            progress(f"grid {index} of {total} points")
     reached = [entry for entry in grid if entry[3] is not None]
     if not reached:
         raise SizingError(f"no capacitance and frequency of the grid has a ratio pair within the specification: "
@@ -590,12 +694,12 @@ def size(designer, progress=lambda text: None):
     budget_power = sum(value for _, value, _ in budget) * hot.vdd ** 2 * frequency + choices.leakage_budget
     # Loss against frequency at the design pair
     sweep = []
-    for f in np.geomspace(min(choices.frequencies), max(choices.frequencies), 40):
-        try:
-            evaluation = designer.evaluate(design.pair, capacitance, float(f), chain)
-        except losses.LossError:
+    frequencies = [float(f) for f in np.geomspace(min(choices.frequencies), max(choices.frequencies), 40)]
+    for f, evaluation in zip(frequencies, designer.evaluate_points(design.pair, [(capacitance, f) for f in frequencies],
+                                                                  chain)):
+        if isinstance(evaluation, losses.LossError):
             continue
-        sweep.append((float(f), dict(evaluation.point.losses), evaluation.quiescent_power,
+        sweep.append((f, dict(evaluation.point.losses), evaluation.quiescent_power,
                       evaluation.point.end_to_end_efficiency))
     progress("frequency sweep at the design pair done")
     return Sizing(reference, chain, scores, grid, capacitance, frequency, optimal_pair, optimal,

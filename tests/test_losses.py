@@ -130,7 +130,7 @@ def test_plate_charge_raises_the_lower_port_current():
 def one_port(ratio, coupling=0.0, squares=0.0):
     """A network model of one port, its plate maps given as numbers."""
     return SimpleNamespace(ratio_list=[ratio], coupling_list=[[coupling]], step_square_list=[[squares]],
-                           coupling=np.array([[coupling]]), network=SimpleNamespace(label="one port"))
+                           affine={}, network=SimpleNamespace(label="one port"))
 
 
 # Without plates and input capacitors one port of ratio 2 behind 22 kOhm at
@@ -138,12 +138,20 @@ def one_port(ratio, coupling=0.0, squares=0.0):
 # I = 2 x 0.64 V / (4 x 22 kOhm + 260 kOhm) = 3.678 uA, and its port sits at
 # 0.64 V - 2 x 3.678 uA x 22 kOhm = 0.4782 V.
 def test_balance_of_one_port_by_hand():
-    current, voltages, currents, plate, inputs = losses.balance(one_port(2), [0.64], [22e3], [math.inf], 250e3,
-                                                                1e6, 0.0, 10e3)
-    assert current == pytest.approx(3.67816e-6, rel=1e-5)
-    assert voltages == pytest.approx([0.47816], rel=1e-5)
-    assert currents == pytest.approx([2 * 3.67816e-6], rel=1e-5)
-    assert plate == 0 and inputs == 0
+    current, voltages, currents, plate, inputs, reasons = losses.balance(
+        one_port(2), [0.64], [22e3], [[math.inf]], 250e3, [1e6], [0.0], [10e3])
+    assert reasons == [None]
+    assert current[0] == pytest.approx(3.67816e-6, rel=1e-5)
+    assert voltages[0] == pytest.approx([0.47816], rel=1e-5)
+    assert currents[0] == pytest.approx([2 * 3.67816e-6], rel=1e-5)
+    assert plate[0] == 0 and inputs[0] == 0
+
+
+def test_balance_keeps_points_apart():
+    current, _, _, _, _, reasons = losses.balance(
+        one_port(2), [0.64], [22e3], [[math.inf], [math.inf]], 250e3, [1e6, 1e6], [0.0, 0.0], [10e3, 20e3])
+    assert reasons == [None, None]
+    assert current.tolist() == pytest.approx([1.28 / 348e3, 1.28 / 358e3], rel=1e-12)
 
 
 # A plate of 50 pF stepping by the whole port voltage takes 20 uW at no load,
@@ -155,8 +163,9 @@ def test_balance_of_one_port_by_hand():
     (one_port(0.5, -1.5, -2.0), 1e-12, "a port delivers no current"),
 ])
 def test_balance_without_an_operating_point_fails(model, plate, reason):
-    with pytest.raises(losses.LossError, match=reason):
-        losses.balance(model, [0.64], [22e3], [math.inf], 250e3, 1e6, plate, 0.0)
+    current, _, _, _, _, reasons = losses.balance(model, [0.64], [22e3], [[math.inf]], 250e3, [1e6], [plate], [0.0])
+    assert reasons[0].startswith(reason)
+    assert math.isnan(current[0])
 
 
 def test_port_collapsing_fails():
