@@ -29,6 +29,9 @@ the table that follows.
      - ``ngspice -b`` on the deck that run A wrote for one phases run of the extracted phase_gen, at each corner, on one thread
    * - E
      - ``bash .ci/run`` on a clean clone of commit 6462728, with the sizing tool and its tests, timed by the shell
+   * - F
+     - ``fumsizer size topologies/solar_piezo.toml -o DIR`` on clean clones of commits cbd7c1a and 8feb7e2, three
+       runs of each taken in turn, each with a new DIR, timed by ``/usr/bin/time``, on 2026-12-21
 
 2 Results
 =========
@@ -79,8 +82,46 @@ microsecond simulated. The 93 runs of the phases row cost 6.4 core-minutes
 of simulation by this rate, and the rest of the 8.8 core-minutes of run C is
 start-up, extraction of the deck and the post script.
 
-3 Against the budget
-====================
+3 Sizing tool
+=============
+
+``fumsizer size`` on the proof block is timed below in run F, whose two
+commits ran in turn on the same machine. Each figure is the wall time of the
+whole command, reading the inputs and writing the report and its two plots
+included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - First run
+     - Second run
+     - Third run
+     - Median
+   * - cbd7c1a
+     - 25.20 s
+     - 26.31 s
+     - 25.68 s
+     - 25.68 s
+   * - 8feb7e2
+     - 2.16 s
+     - 2.52 s
+     - 2.29 s
+     - 2.29 s
+
+The command is 11.2 times faster, by the ratio of the medians. At cbd7c1a
+the exact elimination of the charge-flow equations ran 3,486 times, once for
+every design point of the grid, and the operating point was iterated. At
+8feb7e2 each network is solved once, 94 eliminations in all, the operating
+point is the root of one quadratic equation, and each pair is sized at all
+60 points of the grid together. Of the 2.3 s, about 1.1 s is sizing, 0.7 s
+is the plots with the import of matplotlib, and the rest is starting Python
+and reading the inputs. Every figure of ``sizing.json`` agrees with
+cbd7c1a within 5e-10, and ``tests/test_sizing.py`` holds the design point
+of the sizing datasheet to its fourth significant figure.
+
+4 Against the budget
+=====================
 
 The plan budgets 8 core-minutes for the 90 runs of the phases row, which run
 C takes 8.8 core-minutes for, with its three nominal runs included. pytest
