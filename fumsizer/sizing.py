@@ -452,6 +452,8 @@ class Designer:
                 results[k] = first
                 continue
             switches = linear.switches(first.port_voltages)
+
+            # A node outside the device tables fails its own point alone
             try:
                 self.tables.resistances([("nfet_01v8", self.lengths[0])], choices.resistance_corner,
                                         [switch.potential for switch in switches])
