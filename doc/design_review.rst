@@ -238,7 +238,9 @@ below. Each held for the plan as written, and revision 3 took in its fix.
        The locked row runs on clock_slice and a project bench, phases_core,
        on core.
      - ``fumsizer.measure.phases`` reads overlap as negative, which
-       ``tests/test_phases.py`` holds in ``test_overlap_is_negative``. Until
+       ``tests/test_phases.py`` holds in ``test_overlap_is_negative`` and,
+       for a phase turning on while the other is still on,
+       ``test_overlap_at_a_turn_on_is_negative``. Until
        the switch matrix exists, the phases bench and the project row
        ``t_nov_loaded`` measure phase_gen's outputs at VDD/2. The figure at
        the switch gates stands on ``fumsizer:t_nov_switch_gates``, and core
