@@ -204,19 +204,12 @@ class NetworkModel:
         self.coupling = self.gains @ self.steps if self.capacitors else np.zeros((len(self.port_names),) * 2)
         self.step_squares = self.steps.T @ self.steps if self.capacitors else np.zeros((len(self.port_names),) * 2)
 
-        # The same maps as plain floats, since numpy's call overhead dominates at two ports
-        self.ratio_list = self.ratios.tolist()
-        self.step_list = self.steps.tolist()
-        self.coupling_list = self.coupling.tolist()
-        self.step_square_list = self.step_squares.tolist()
-
         # Switch places, solved once; their potentials follow the port voltages
         zero = {phase: {node: 0.0 for node in nodes} for phase, nodes in self.node_maps.items()}
         self.places = [(item.phase, item.node, item.capacitor, item.multiplier)
                        for item in switches(network, zero, self.exact_multipliers)]
         self.place_maps = [self.node_maps[phase][node] for phase, node, _, _ in self.places]
         self.pump_squares = {}
-        self.affine = {}
 
     def squares(self, pumps):
         """Sum of squared charge multipliers of each pump's capacitors."""
@@ -231,13 +224,6 @@ class NetworkModel:
 
     def port_charges(self, output_charge, port_voltages, plate_capacitance):
         return self.ratios * output_charge + self.gains @ (plate_capacitance * self.plate_steps(port_voltages))
-
-    def node_potentials(self, port_voltages):
-        """Node potentials of both phases at the given port voltages, as potentials gives them."""
-        voltages = [float(v) for v in port_voltages]
-        return {phase: {node: sum(c * v for c, v in zip(coefficients, voltages))
-                        for node, coefficients in nodes.items()}
-                for phase, nodes in self.node_maps.items()}
 
     def switches(self, port_voltages):
         """The switches of the network at the given port voltages, as switches gives them."""
@@ -293,9 +279,9 @@ def balance(linear, open_circuit, source, input_capacitances, load_resistance, f
     points, ports = len(drive), len(open_circuit)
     open_circuit = np.asarray(open_circuit, dtype=float)
     source = np.asarray(source, dtype=float)
-    ratios = np.asarray(linear.ratio_list, dtype=float)
-    coupling = np.asarray(linear.coupling_list, dtype=float).reshape(ports, ports)
-    squares = np.asarray(linear.step_square_list, dtype=float).reshape(ports, ports)
+    ratios = np.asarray(linear.ratios, dtype=float)
+    coupling = np.asarray(linear.coupling, dtype=float).reshape(ports, ports)
+    squares = np.asarray(linear.step_squares, dtype=float).reshape(ports, ports)
     reasons = [None] * points
 
     def form(a, b):
@@ -316,7 +302,8 @@ def balance(linear, open_circuit, source, input_capacitances, load_resistance, f
     i1 = ratios[None, :] - drive[:, None] * (v1 @ coupling.T)
 
     # Balance h0 + h1 I + h2 I^2 = 0
-    inputs = 1 / (2 * np.asarray(input_capacitances, dtype=float).reshape(points, ports) * frequencies[:, None])
+    capacitors = np.asarray(input_capacitances, dtype=float).reshape(points, ports)
+    inputs = 1 / (2 * capacitors * frequencies[:, None])
     h0 = (v0 * i0).sum(axis=1) - drive * form(v0, v0) - (inputs * i0 ** 2).sum(axis=1)
     h1 = ((v0 * i1 - v1 * i0).sum(axis=1) + 2 * drive * form(v0, v1) - (2 * inputs * i0 * i1).sum(axis=1))
     h2 = (-(v1 * i1).sum(axis=1) - drive * form(v1, v1) - (inputs * i1 ** 2).sum(axis=1)
@@ -352,7 +339,7 @@ def balance(linear, open_circuit, source, input_capacitances, load_resistance, f
     voltages = v0 - v1 * load_current[:, None]
     currents = i0 + i1 * load_current[:, None]
     plate = drive * form(voltages, voltages)
-    input_loss = (inputs * currents ** 2).sum(axis=1)
+    input_loss = input_capacitor_loss(currents, capacitors, frequencies[:, None]).sum(axis=1)
     return load_current, voltages, currents, plate, input_loss, reasons
 
 
@@ -378,7 +365,7 @@ def full_points(linear, pumps, ratios, load_resistance, capacitances, frequencie
         output_resistance.sum(axis=1))
 
     available = tuple(pump.open_circuit ** 2 / (4 * pump.resistance) for pump in pumps)
-    steps = voltages @ np.asarray(linear.step_list, dtype=float).reshape(-1, ports).T
+    steps = voltages @ np.asarray(linear.steps, dtype=float).reshape(-1, ports).T
     found = []
     for point in range(points):
         if reasons[point]:

@@ -129,8 +129,8 @@ def test_plate_charge_raises_the_lower_port_current():
 
 def one_port(ratio, coupling=0.0, squares=0.0):
     """A network model of one port, its plate maps given as numbers."""
-    return SimpleNamespace(ratio_list=[ratio], coupling_list=[[coupling]], step_square_list=[[squares]],
-                           affine={}, network=SimpleNamespace(label="one port"))
+    return SimpleNamespace(ratios=[ratio], coupling=[[coupling]], step_squares=[[squares]],
+                           network=SimpleNamespace(label="one port"))
 
 
 # Without plates and input capacitors one port of ratio 2 behind 22 kOhm at
@@ -165,6 +165,21 @@ def test_balance_keeps_points_apart():
 def test_balance_without_an_operating_point_fails(model, plate, reason):
     current, _, _, _, _, reasons = losses.balance(model, [0.64], [22e3], [[math.inf]], 250e3, [1e6], [plate], [0.0])
     assert reasons[0].startswith(reason)
+    assert math.isnan(current[0])
+
+
+# A plate current at no load, drawn through a 1 pF input capacitor, costs
+# more than the port gives at every load current, and both roots of the
+# balance lie at or below zero. A coupling of -1 / (22 kOhm x 1 uS) makes
+# the port's linear system singular.
+@pytest.mark.parametrize("model, input_capacitance, reason", [
+    (one_port(0.5, 1.0, 0.5), 1e-12, "no load current above zero balances the power"),
+    (one_port(1, -1 / (22e3 * 1e-6)), math.inf, "the plate charge leaves the port voltages undetermined"),
+])
+def test_balance_without_a_positive_root_fails(model, input_capacitance, reason):
+    current, _, _, _, _, reasons = losses.balance(model, [0.64], [22e3], [[input_capacitance]], 250e3, [1e6],
+                                                  [1e-12], [0.0])
+    assert reasons == [reason]
     assert math.isnan(current[0])
 
 

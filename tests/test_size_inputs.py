@@ -12,7 +12,7 @@ import click
 import pytest
 from click.testing import CliRunner
 
-from fumsizer import cli, report
+from fumsizer import cli, report, sizing
 from fumsizer.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -109,6 +109,28 @@ def test_output_folder_refused_before_sizing(setup, words):
         assert tree() == before
 
 
+def test_output_that_is_a_file_is_refused():
+    runner = CliRunner()
+    with runner.isolated_filesystem():
+        Path("out").write_text("a file\n")
+        refused_before_sizing(size([PROOF, "-o", "out"] + QUICK), "Directory 'out' is a file")
+        with pytest.raises(report.OutputError, match="out exists and is not a folder"):
+            report.check_output(Path("out"))
+        assert Path("out").read_text() == "a file\n"
+
+
+# The tests run as root, for whom every folder can be written, so the
+# refusal of an unwritable parent is shown with the access check answering no
+def test_output_under_an_unwritable_folder_is_refused(monkeypatch):
+    runner = CliRunner()
+    with runner.isolated_filesystem():
+        os.mkdir("locked")
+        here = Path("locked").resolve()
+        monkeypatch.setattr(report.os, "access", lambda path, mode: Path(path) != here)
+        refused_before_sizing(size([PROOF, "-o", "locked/out"] + QUICK), "lies under")
+        assert os.listdir("locked") == []
+
+
 def test_earlier_sizing_is_replaced():
     runner = CliRunner()
     with runner.isolated_filesystem():
@@ -193,6 +215,9 @@ def limits_with(old, new, prefix=""):
     (limits_with(R_IN_SOLAR, "min    = 27.5\nmax    = 16.5\n"), "row r_in_solar: min 27.5 is above max 16.5"),
     (limits_with('unit   = "mV"', 'unit   = "V"'), "row ripple: key unit: 'V', where sizing takes the row in mV"),
     (limits_with(R_IN_SOLAR, "max    = 27.5\n"), "row r_in_solar: key min missing"),
+    (limits_with(RIPPLE, RIPPLE.replace("max    = 30", "max    = 0")), "row ripple: a bound that sizing reads is not above zero"),
+    (limits_with('name   = "pce"', 'name   = "eta_e2e"'), "row eta_e2e: named twice"),
+    (limits_with('name   = "pce"', 'name   = 7'), "spec 2: key name: 7 is not a row name"),
     ("not toml [", "garbled TOML"),
 ])
 def test_specification_refused_when_read(text, words):
@@ -202,6 +227,15 @@ def test_specification_refused_when_read(text, words):
         result = size([PROOF, "-o", "out", "--limits", "limits.toml"] + QUICK)
         refused_before_sizing(result, f"limits.toml: {words}" if "row" in words or "spec" in words else words)
         assert sorted(os.listdir(".")) == ["limits.toml"]
+
+
+@pytest.mark.parametrize("bound", ["0.001", "1e-9"])
+def test_specification_bound_just_above_zero_is_read(bound):
+    runner = CliRunner()
+    with runner.isolated_filesystem():
+        Path("limits.toml").write_text(limits_with(RIPPLE, RIPPLE.replace("max    = 30", f"max    = {bound}")))
+        corners, rows = sizing.read_specification("limits.toml", ["solar", "piezo"])
+        assert rows["ripple"] == (None, float(bound))
 
 
 def test_missing_specification_names_the_file():

@@ -9,6 +9,7 @@ import os
 from fractions import Fraction as F
 from pathlib import Path
 
+import numpy as np
 import pytest
 from click.testing import CliRunner
 
@@ -129,6 +130,32 @@ def test_device_choice_takes_the_least_merit(designer, lengths, potential, devic
     least_candidate = min(merits, key=merits.get)
     assert chosen[:2] == least_candidate and chosen[0] == device
     assert all(merits[least_candidate] < merit for key, merit in merits.items() if key != least_candidate)
+
+
+class EvenTables:
+    """Device tables in which every candidate has one resistance per width."""
+
+    def __init__(self, tables, resistivity):
+        self.tables, self.resistivity = tables, resistivity
+
+    def resistances(self, devices, corner, node_voltages):
+        return np.full((len(node_voltages), len(devices)), self.resistivity)
+
+    def gate_capacitance(self, device, length, corner):
+        return self.tables.gate_capacitance(device, length, corner)
+
+    def leakage(self, device, length, corner):
+        return self.tables.leakage(device, length, corner)
+
+
+# With one resistance for all, nfet_01v8 at one length merits the same in
+# both places where a length is listed twice, and the choice is undecided.
+def test_device_choice_tie_is_undecided(designer):
+    tables = EvenTables(designer.tables, 1e3)
+    with pytest.raises(sizing.SizingError, match="two choices tie"):
+        sizing.choose_devices(tables, [0.1], designer.choices, designer.corners, 1e6, (0.15, 0.15))
+    chosen = sizing.choose_devices(tables, [0.1, 1.6], designer.choices, designer.corners, 1e6, (0.15, 0.25))
+    assert [choice[:3] for choice in chosen] == [("nfet_01v8", 0.15, False)] * 2
 
 
 def test_widths_meet_the_fsl_target(designer):
