@@ -52,10 +52,14 @@ The findings of the review of revision 1 are listed below.
        transient's own plate steps in
        ``test_port_currents_with_simulated_steps``.
        ``tests/test_sizing.py`` finds the design pair (2, 4/3) with plate
-       charge in the model in ``test_size_on_one_point``. The steps at the
-       design point stand on ``fumsizer:plate_steps``, the impedances that
-       the plan expected on ``fumsizer:design_window``, the Verilog-A model
-       on ``fumsizer:views``, and the rows on silicon on
+       charge in the model in ``test_size_on_one_point``.
+       ``tests/test_periodic.py`` holds the plate step and port charges of
+       one chain with ripple against a hand figure in
+       ``test_plate_charge_of_one_chain_with_ripple``, and
+       ``tests/test_compare.py`` holds the model's R_IN and charge ratios
+       within 3 percent of an ngspice transient at the design point and two
+       more in ``test_full_model_meets_the_transient``. The Verilog-A model
+       stands on ``fumsizer:views``, and the rows on silicon on
        ``harvester:spec:r_in_solar`` and ``harvester:spec:r_in_piezo``.
    * - R2
      - Turning a flying capacitor over was thought to quieten the substrate
@@ -75,7 +79,7 @@ The findings of the review of revision 1 are listed below.
        included, within the spread of alpha over the corners.
      - The tool's predicted ratios are held without plates in
        ``test_full_point_without_losses_is_the_published_model`` of
-       ``tests/test_losses.py`` and against a transient in
+       ``tests/test_periodic.py`` and against a transient in
        ``test_charge_ratios_without_plates`` of
        ``tests/test_plate_charge.py``, and their rise with plates in
        ``test_plate_charge_raises_the_lower_port_current`` of
@@ -153,8 +157,8 @@ The findings of the review of revision 1 are listed below.
        at ss_cold in ``test_device_choice_across_the_band``, and sizes
        widths at ss_cold to their R_FSL in
        ``test_widths_meet_the_fsl_target``. The model of the bootstrapped
-       switch stands on ``fumsizer:bootstrap_model``, the band at corners
-       other than tt on ``fumsizer:corner_predictions``, the cell on
+       switch stands on ``fumsizer:bootstrap_model``, the node voltages at
+       corners other than tt on ``fumsizer:corner_predictions``, the cell on
        ``fumsizer:bench_bootstrap_cell``, two ss_cold figures of the plan on
        ``fumsizer:device_table_misses``, and the rows on silicon on
        ``harvester:spec:pce`` and ``harvester:spec:r_cp_error_low``.
@@ -186,9 +190,8 @@ The findings of the review of revision 1 are listed below.
        ``tests/test_sizing.py`` holds the tool's switch gate capacitance and
        leakage at ff_hot in ``test_gate_capacitance_and_leakage_by_hand``,
        and its budget arithmetic in ``test_budget_power_by_hand``. The lines
-       taken from their own parts stand on ``fumsizer:budget_lines``, the
-       tool's lines on ``fumsizer:sizing_budget``, and P_Q on
-       ``harvester:spec:p_q``.
+       taken from their own parts stand on ``fumsizer:budget_lines``, and
+       P_Q on ``harvester:spec:p_q``.
    * - R13
      - The ripple estimate counted the charge-phase droop only, and the 2x
        rule for C_OUT gives 31 mV with a slow code.
@@ -331,9 +334,7 @@ figures.
      - The lines total 348 fF with the margin, 1.42 uW at ff_hot. The tool
        estimates P_Q at 1 MHz.
      - ``test_budget_power_by_hand`` of ``tests/test_sizing.py`` holds the
-       budget arithmetic on a grid of 1 MHz alone, so it cannot tell the
-       chosen frequency from 1 MHz, and ``test_budget`` still judges against
-       370 fF. The
-       tool's lines and frequency stand on ``fumsizer:sizing_budget``, the
-       measured lines on ``fumsizer:budget_lines``, and P_Q on
+       lines of 348 fF and the P_Q estimate at 1 MHz against a hand figure on
+       a point sized at 758 kHz, and ``test_budget`` judges against 348 fF.
+       The measured lines stand on ``fumsizer:budget_lines``, and P_Q on
        ``harvester:spec:p_q``.

@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import json
 from fractions import Fraction
 from pathlib import Path
 
 import click
 
-from fumsizer import __version__, devices, model, multipliers, report, sizing, topology, units
+from fumsizer import __version__, compare, devices, losses, model, multipliers, report, sizing, topology, transient, units
 from fumsizer.measure import phases
 
 
@@ -225,5 +226,85 @@ def size_command(description, output, limits, tables, capacitances, frequencies)
     click.echo(f"design pair {report.pair_text(design.pair)}, optimal pair {report.pair_text(result.optimal_pair)}, "
                f"C = {units.format_value(result.capacitance, 'F')}, f = {units.format_value(result.frequency, 'Hz')}, "
                f"C_OUT = {units.format_value(result.output_capacitance, 'F')}, "
-               f"P_Q at {designer.choices.energy_corner} {units.format_value(result.budget_power, 'W')}")
+               f"P_Q at {designer.choices.energy_corner} and {units.format_value(designer.choices.quiescent_frequency, 'Hz')} "
+               f"{units.format_value(result.budget_power, 'W')}")
     click.echo(f"wrote {Path(output) / 'report.md'}")
+
+
+# ----------------------------------------------------------------------------
+# Model against its transient
+# ----------------------------------------------------------------------------
+
+def sizing_point(folder):
+    """C, f, chain and design pair of an earlier sizing."""
+    path = Path(folder) / report.MANIFEST
+    try:
+        data = json.loads(path.read_text())
+        return (float(data["capacitance_f"]), float(data["frequency_hz"]), tuple(data["chain"]),
+                ",".join(data["design_pair"]["pair"]))
+    except OSError as error:
+        fail(f"{path}: can't be read: {error.strerror or error}")
+    except (ValueError, KeyError, TypeError) as error:
+        fail(f"{path}: not the data file of a sizing: {error!r}")
+
+
+@main.command(name="transient")
+@click.argument("description", metavar="TOPOLOGY", type=click.Path(dir_okay=False))
+@click.option("-o", "--output", required=True, type=click.Path(file_okay=False), help="Folder for the runs.")
+@click.option("--sizing", "earlier", default=None, type=click.Path(file_okay=False),
+              help="Folder of a sizing whose C, f, chain order and design pair are taken.")
+@click.option("--cap", "capacitance", default=None, metavar="VALUE", help="Unit flying capacitance, such as 125p.")
+@click.option("--freq", "frequency", default=None, metavar="VALUE", help="Switching frequency, such as 758k.")
+@click.option("--pair", default=None, metavar="CR1,CR2", help="Ratio pair to run.")
+@click.option("--limits", default=None, type=click.Path(dir_okay=False),
+              help="Specification with the corners and limits; the one the topology names if not given.")
+@click.option("--tables", default=str(DEFAULT_TABLES), show_default=True, type=click.Path(dir_okay=False),
+              help="Device tables written by fumsizer calibrate.")
+@click.option("--cycles", default=compare.CYCLES, show_default=True, type=click.IntRange(min=4),
+              help="Cycles of the converter run.")
+@click.option("--window", default=compare.WINDOW, show_default=True, type=click.IntRange(min=1),
+              help="Cycles of each averaging window.")
+def transient_command(description, output, earlier, capacitance, frequency, pair, limits, tables, cycles, window):
+    """The sized converter in ngspice beside the full model."""
+    def progress(text):
+        click.echo(f"transient: {text}", err=True)
+
+    try:
+        layout = topology.read(description)
+    except topology.TopologyError as error:
+        fail(error)
+    chain = layout.chain
+    if earlier is not None:
+        found_capacitance, found_frequency, chain, found_pair = sizing_point(earlier)
+    elif capacitance is None or frequency is None or pair is None:
+        fail("give --sizing, or --cap, --freq and --pair")
+    capacitance = ranged_option(capacitance, "--cap", "capacitance") if capacitance else found_capacitance
+    frequency = ranged_option(frequency, "--freq", "frequency") if frequency else found_frequency
+    chosen = pair_option(pair or found_pair, layout.pumps)
+    if window * 2 > cycles:
+        raise click.BadParameter(f"{cycles} cycles hold fewer than two windows of {window}", param_hint="--cycles")
+
+    try:
+        if limits is None and layout.specification is None:
+            fail(f"{description}: names no specification; give one with --limits or the key specification")
+        limits = Path(limits) if limits is not None else layout.specification
+        corners, rows = sizing.read_specification(limits, [pump.name for pump in layout.pumps])
+        designer = sizing.Designer(layout, devices.DeviceTables.load(tables), corners, rows)
+        evaluation = designer.evaluate(chosen, capacitance, frequency, tuple(chain))
+        result = compare.compare(designer, evaluation, Path(output), cycles, window, progress=progress)
+    except (topology.TopologyError, sizing.SizingError, devices.DeviceError, losses.LossError,
+            transient.TransientError) as error:
+        fail(error)
+
+    lines = [f"{report.pair_text(chosen)} at C = {units.format_value(capacitance, 'F')}, "
+             f"f = {units.format_value(frequency, 'Hz')}, chain {' / '.join(chain)}",
+             f"{'figure':<22}{'model':>14}{'transient':>14}{'difference':>12}"]
+    for row in result.rows:
+        lines.append(f"{row.name:<22}{units.format_value(row.model, row.unit) if row.unit else f'{row.model:.5g}':>14}"
+                     f"{units.format_value(row.transient, row.unit) if row.unit else f'{row.transient:.5g}':>14}"
+                     f"{row.difference * 100:>+11.2f}%")
+    seconds = sum(run.seconds for run in result.runs)
+    lines.append(f"{len(result.runs)} ngspice runs, {seconds:.1f} s")
+    text = "\n".join(lines) + "\n"
+    (Path(output) / "comparison.txt").write_text(text)
+    click.echo(text, nl=False)

@@ -11,7 +11,7 @@ import subprocess
 import tempfile
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import click
@@ -55,6 +55,7 @@ TIMEPOINT_ITERATIONS = 10
 
 CORNER_KEYS   = ("name", "process", "vdd", "temp")
 PASSIVE_KEYS  = ("res", "cap", "params")
+CAP_CORNERS   = ("typical", "high", "low")
 CORNER_NAME   = re.compile(r"[A-Za-z0-9_.-]+$")
 
 BANNER = "# " + "-" * 76
@@ -73,6 +74,7 @@ class Corner:
     vdd: float
     temp: float
     copy_of: str = None     # corner whose run this one shares, differing only in res and cap
+    cap: str = field(default="typical", compare=False)     # the kit's capacitor corner, which the tables don't hold
 
     @property
     def conditions(self):
@@ -107,7 +109,7 @@ def read_corners(paths):
             defined[corner.name] = path
             shared = first_run.setdefault(corner.conditions, corner.name)
             if shared != corner.name:
-                corner = Corner(corner.name, corner.process, corner.vdd, corner.temp, copy_of=shared)
+                corner = Corner(corner.name, corner.process, corner.vdd, corner.temp, copy_of=shared, cap=corner.cap)
             corners.append(corner)
     if not corners:
         raise DeviceError("no corners files given")
@@ -159,7 +161,10 @@ def one_corner(path, index, table):
     temp = table["temp"]
     if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not (math.isfinite(temp) and temp > -273.15):
         raise DeviceError(f"{where}: key temp: {temp!r} is not a temperature in degrees Celsius")
-    return Corner(name, process, float(vdd), float(temp))
+    cap = table.get("cap", "typical")
+    if cap not in CAP_CORNERS:
+        raise DeviceError(f"{where}: key cap: {cap!r} is not a capacitor corner of {KIT} ({', '.join(CAP_CORNERS)})")
+    return Corner(name, process, float(vdd), float(temp), cap=cap)
 
 
 # ----------------------------------------------------------------------------

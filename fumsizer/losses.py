@@ -9,6 +9,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from fumsizer import periodic
 from fumsizer.multipliers import charge_flow, charge_flows, solve
 from fumsizer.topology import CHARGE, DISCHARGE, GROUND, OUTPUT
 
@@ -211,6 +212,13 @@ class NetworkModel:
         self.place_maps = [self.node_maps[phase][node] for phase, node, _, _ in self.places]
         self.pump_squares = {}
 
+        # The converter as built, its switches in the order of places
+        self.circuit = periodic.Circuit(network, self.exact_multipliers, self.port_names)
+        order = {place[:3]: k for k, place in enumerate(self.places)}
+        if sorted(order) != sorted(switch.place for switch in self.circuit.switches):
+            raise LossError(f"{network.label}: a switch of the circuit carries no charge")
+        self.circuit.switches.sort(key=lambda switch: order[switch.place])
+
     def squares(self, pumps):
         """Sum of squared charge multipliers of each pump's capacitors."""
         key = tuple(pump.name for pump in pumps)
@@ -251,165 +259,139 @@ class FullPoint:
     available_powers: tuple
     ssl_resistances: tuple
     fsl_resistances: tuple
-    losses: dict            # name: watts
+    output_resistance: float    # slope of V_OUT against I_L with stiff ports and no plates
+    settled_resistance: float   # the same with every phase settled
+    ripple: float               # output peak to peak
+    losses: dict                # name: watts
     quiescent_power: float
     conversion_efficiency: float
     end_to_end_efficiency: float
     plate_steps: dict = field(default_factory=dict)
 
 
-def balance(linear, open_circuit, source, input_capacitances, load_resistance, frequencies, plate_capacitances,
-            output_resistances):
-    """Load current, port voltages and currents, plate loss and input-capacitor loss at each point.
+def ideal_resistances(linear, capacitances, frequencies):
+    """Switch resistances a hundredth of 1 / (C f), at which every phase settles to e^-50."""
+    return np.outer(1e-2 / (np.asarray(capacitances, dtype=float) * np.asarray(frequencies, dtype=float)),
+                    np.ones(len(linear.circuit.switches)))
 
-    Points are the rows of frequencies, plate_capacitances and
-    output_resistances, and of input_capacitances (a column a port). With the
-    load current I given, the port voltages solve a linear system, so they
-    and the port currents are affine in I. The power drawn, the plate loss
-    and the input-capacitor loss are then quadratic in I, and the balance of
-    the power drawn less those losses against I^2 (R_L + R_OUT) is a
-    quadratic equation. Of its roots the greater whose port voltages and
-    currents are all positive is taken, the lesser lying near zero load.
-    Returns arrays of the load current, port voltages, port currents, plate
-    loss and input-capacitor loss, and a list with the reason that each point
-    has no operating point, or None where it has one.
+
+def output_resistances(linear, capacitances, frequencies, resistances, port_voltages=None,
+                       dead_share=periodic.DEAD_SHARE, node_share=periodic.NODE_SHARE):
+    """Slope of V_OUT against load current with stiff ports and no plates, at each point.
+
+    The mean output current is affine in the output voltage when every port
+    and the output are held, so two output voltages give the slope.
     """
-    frequencies = np.asarray(frequencies, dtype=float)
-    drive = np.asarray(plate_capacitances, dtype=float) * frequencies
-    points, ports = len(drive), len(open_circuit)
-    open_circuit = np.asarray(open_circuit, dtype=float)
-    source = np.asarray(source, dtype=float)
-    ratios = np.asarray(linear.ratios, dtype=float)
-    coupling = np.asarray(linear.coupling, dtype=float).reshape(ports, ports)
-    squares = np.asarray(linear.step_squares, dtype=float).reshape(ports, ports)
-    reasons = [None] * points
-
-    def form(a, b):
-        return np.einsum("pj,jk,pk->p", a, squares, b)
-
-    # Port voltages v0 - v1 I and currents i0 + i1 I
-    system = np.eye(ports) + (source[:, None] * coupling)[None, :, :] * drive[:, None, None]
-    sides = np.broadcast_to(np.stack([open_circuit, source * ratios], axis=1), (points, ports, 2))
-    solved = np.full((points, ports, 2), np.nan)
-    determinants = np.linalg.det(system)
-    regular = np.isfinite(determinants) & (np.abs(determinants) > 1e-12)
-    if regular.any():
-        solved[regular] = np.linalg.solve(system[regular], sides[regular])
-    for point in np.nonzero(~regular)[0]:
-        reasons[point] = "the plate charge leaves the port voltages undetermined"
-    v0, v1 = solved[:, :, 0], solved[:, :, 1]
-    i0 = drive[:, None] * (v0 @ coupling.T)
-    i1 = ratios[None, :] - drive[:, None] * (v1 @ coupling.T)
-
-    # Balance h0 + h1 I + h2 I^2 = 0
-    capacitors = np.asarray(input_capacitances, dtype=float).reshape(points, ports)
-    inputs = 1 / (2 * capacitors * frequencies[:, None])
-    h0 = (v0 * i0).sum(axis=1) - drive * form(v0, v0) - (inputs * i0 ** 2).sum(axis=1)
-    h1 = ((v0 * i1 - v1 * i0).sum(axis=1) + 2 * drive * form(v0, v1) - (2 * inputs * i0 * i1).sum(axis=1))
-    h2 = (-(v1 * i1).sum(axis=1) - drive * form(v1, v1) - (inputs * i1 ** 2).sum(axis=1)
-          - np.asarray(output_resistances, dtype=float) - load_resistance)
-    discriminant = h1 * h1 - 4 * h2 * h0
-    solvable = regular & (h2 < 0) & (discriminant >= 0)
-    for point in np.nonzero(regular & ~solvable)[0]:
-        reasons[point] = "the losses exceed the power drawn at every load current"
-    root = np.sqrt(np.where(solvable, discriminant, 0.0))
-    with np.errstate(divide="ignore", invalid="ignore"):
-        candidates = [(-h1 - root) / (2 * h2), (-h1 + root) / (2 * h2)]
-    candidates = [np.maximum(*candidates), np.minimum(*candidates)]
-
-    # Greater root with every port voltage and current above zero
-    load_current = np.full(points, np.nan)
-    found = ~solvable
-    failures = [None] * points
-    for current in candidates:
-        voltages = v0 - v1 * current[:, None]
-        currents = i0 + i1 * current[:, None]
-        collapsed = voltages.min(axis=1) <= 0
-        starved = currents.min(axis=1) <= 0
-        valid = ~found & (current > 0) & ~collapsed & ~starved
-        for point in np.nonzero(~found & (current > 0) & ~valid)[0]:
-            failures[point] = failures[point] or (
-                f"a port collapses below 0 V at {current[point] * 1e6:.4g} uA out" if collapsed[point] else
-                f"a port delivers no current at {current[point] * 1e6:.4g} uA out")
-        load_current[valid] = current[valid]
-        found |= valid
-    for point in np.nonzero(solvable & np.isnan(load_current))[0]:
-        reasons[point] = failures[point] or "no load current above zero balances the power"
-
-    voltages = v0 - v1 * load_current[:, None]
-    currents = i0 + i1 * load_current[:, None]
-    plate = drive * form(voltages, voltages)
-    input_loss = input_capacitor_loss(currents, capacitors, frequencies[:, None]).sum(axis=1)
-    return load_current, voltages, currents, plate, input_loss, reasons
+    capacitances = np.asarray(capacitances, dtype=float)
+    points = len(capacitances)
+    ports = len(linear.port_names)
+    voltages = np.ones((points, ports)) if port_voltages is None else np.asarray(port_voltages, dtype=float)
+    ideal = voltages @ linear.ratios
+    twice = lambda values: np.concatenate([values, values])
+    stiff = periodic.Values(twice(capacitances), twice(np.asarray(frequencies, dtype=float)), 0.0,
+                            twice(np.asarray(resistances, dtype=float).reshape(points, -1)),
+                            port_voltages=twice(voltages), output_voltage=np.concatenate([ideal, 0.9 * ideal]),
+                            dead_share=dead_share, node_share=node_share)
+    current = periodic.steady(linear.circuit, stiff).output_current
+    return (0.1 * ideal) / (current[points:] - current[:points])
 
 
 def full_points(linear, pumps, ratios, load_resistance, capacitances, frequencies, alpha, input_capacitances,
-                fsl_resistances, quiescent_powers):
-    """full_point at each point given by the rows of the other arguments; a LossError where none is reached.
+                resistances, output_capacitances, quiescent_powers, dead_share=periodic.DEAD_SHARE,
+                node_share=periodic.NODE_SHARE):
+    """Operating point of the converter in periodic steady state at each point; a LossError where none is reached.
 
-    capacitances, frequencies and quiescent_powers hold one value a point, and
-    input_capacitances and fsl_resistances one row a point with a column a
-    port.
+    The converter is solved as built, from its switches at the given
+    resistances, the flying capacitors with alpha C on each bottom plate,
+    the input capacitors behind their sources and C_OUT with the load, so
+    plate charge, input-capacitor loss and switch resistance all act at
+    their cause. capacitances, frequencies, output_capacitances and
+    quiescent_powers hold one value a point, input_capacitances one row a
+    point with a column a port, and resistances one row a point with a
+    column for each switch of linear.circuit.
     """
     capacitances = np.asarray(capacitances, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     points, ports = len(capacitances), len(pumps)
-    ssl = np.outer(1 / (capacitances * frequencies), linear.squares(pumps))
-    fsl = np.asarray(fsl_resistances, dtype=float).reshape(points, ports)
-    output_resistance = np.hypot(ssl, fsl)
-    plate_capacitances = alpha * capacitances
-    open_circuit = [float(pump.open_circuit) for pump in pumps]
-    source = [float(pump.resistance) for pump in pumps]
-    load_current, voltages, currents, plate, inputs, reasons = balance(
-        linear, open_circuit, source, input_capacitances, load_resistance, frequencies, plate_capacitances,
-        output_resistance.sum(axis=1))
+    resistances = np.asarray(resistances, dtype=float).reshape(points, len(linear.circuit.switches))
+    values = periodic.Values(capacitances, frequencies, np.full(points, float(alpha)), resistances,
+                             sources=[(float(pump.open_circuit), float(pump.resistance)) for pump in pumps],
+                             input_capacitances=np.asarray(input_capacitances, dtype=float).reshape(points, ports),
+                             load_resistance=float(load_resistance),
+                             output_capacitances=np.asarray(output_capacitances, dtype=float).reshape(points),
+                             dead_share=dead_share, node_share=node_share)
+    try:
+        state = periodic.steady(linear.circuit, values)
+        port_voltages = np.stack([state.means[:, linear.circuit.index[periodic.port_node(pump.name)]]
+                                  for pump in pumps], axis=1)
+        slopes = output_resistances(linear, np.tile(capacitances, 2), np.tile(frequencies, 2),
+                                    np.vstack([resistances, ideal_resistances(linear, capacitances, frequencies)]),
+                                    np.vstack([port_voltages, port_voltages]), dead_share, node_share)
+        slopes, settled = slopes[:points], slopes[points:]
+    except periodic.PeriodicError as error:
+        return [LossError(str(error))] * points
 
+    # Plate steps between the ends of the phases
+    bottoms = [linear.circuit.index[periodic.terminal(c, periodic.BOTTOM)] for c in linear.circuit.capacitors]
+    steps = state.phase_ends[DISCHARGE][:, bottoms] - state.phase_ends[CHARGE][:, bottoms]
+    plate = alpha * capacitances * frequencies * (steps ** 2).sum(axis=1)
+
+    ssl = np.outer(1 / (capacitances * frequencies), linear.squares(pumps))
+    coefficients = np.array([float(multiplier) ** 2 for *_, multiplier in linear.places])
+    owners = np.array([[any(place[2] in stage.capacitors for stage in pump.stages) for place in linear.places]
+                       for pump in pumps], dtype=float)
+    fsl = 2 * (resistances * coefficients) @ owners.T
     available = tuple(pump.open_circuit ** 2 / (4 * pump.resistance) for pump in pumps)
-    steps = voltages @ np.asarray(linear.steps, dtype=float).reshape(-1, ports).T
     found = []
     for point in range(points):
-        if reasons[point]:
-            found.append(LossError(f"{linear.network.label}: {reasons[point]}"))
+        current = float(state.output_current[point])
+        port_currents = tuple(state.port_currents[point].tolist())
+        voltages = tuple(port_voltages[point].tolist())
+        if not current > 0:
+            found.append(LossError(f"{linear.network.label}: no current reaches the load"))
             continue
-        current = float(load_current[point])
+        if min(port_currents) <= 0:
+            found.append(LossError(f"{linear.network.label}: a port delivers no current at "
+                                   f"{current * 1e6:.4g} uA out"))
+            continue
         output_voltage = current * load_resistance
         output_power = output_voltage * current
-        port_voltages = tuple(voltages[point].tolist())
-        port_currents = tuple(currents[point].tolist())
-        input_powers = tuple(v * i for v, i in zip(port_voltages, port_currents))
+        input_powers = tuple(v * i for v, i in zip(voltages, port_currents))
         quiescent = float(quiescent_powers[point])
+        redistribution = current ** 2 * float(settled[point])
+        conduction = current ** 2 * (float(slopes[point]) - float(settled[point]))
         losses = {
-            "charge redistribution": current ** 2 * float(ssl[point].sum()),
-            "switch conduction": current ** 2 * float((output_resistance[point] - ssl[point]).sum()),
+            "charge redistribution": redistribution,
+            "switch resistance": conduction,
             "bottom plate": float(plate[point]),
-            "input capacitors": float(inputs[point]),
+            "plate charge through the chain, input ripple and the rest": sum(input_powers) - output_power - redistribution - conduction
+                                         - float(plate[point]),
         }
         found.append(FullPoint(
             ratios=tuple(ratios), load_current=current, output_voltage=output_voltage, output_power=output_power,
-            port_voltages=port_voltages, port_currents=port_currents,
+            port_voltages=voltages, port_currents=port_currents,
             charge_ratios=tuple(i / current for i in port_currents),
-            input_resistances=tuple(v / i for v, i in zip(port_voltages, port_currents)),
+            input_resistances=tuple(v / i for v, i in zip(voltages, port_currents)),
             input_powers=input_powers, available_powers=available,
-            ssl_resistances=tuple(ssl[point].tolist()), fsl_resistances=tuple(fsl[point].tolist()), losses=losses,
-            quiescent_power=quiescent,
+            ssl_resistances=tuple(ssl[point].tolist()), fsl_resistances=tuple(fsl[point].tolist()),
+            output_resistance=float(slopes[point]), settled_resistance=float(settled[point]),
+            ripple=float(state.output_ripple[point]), losses=losses, quiescent_power=quiescent,
             conversion_efficiency=100 * output_power / (sum(input_powers) + quiescent),
             end_to_end_efficiency=100 * output_power / (sum(available) + quiescent),
-            plate_steps=dict(zip(linear.capacitors, steps[point].tolist()))))
+            plate_steps=dict(zip(linear.circuit.capacitors, steps[point].tolist()))))
     return found
 
 
-def full_point(network, pumps, ratios, load_resistance, capacitance, frequency, alpha,
-               input_capacitances, fsl_resistances, quiescent_power=0.0, linear=None):
-    """Operating point with plate charge, switch resistance and input-capacitor loss.
+def full_point(network, pumps, ratios, load_resistance, capacitance, frequency, alpha, input_capacitances,
+               resistances, output_capacitance, quiescent_power=0.0, linear=None):
+    """full_points at one point, raising its LossError.
 
-    pumps are the Pump entries in port order. The load current is the one at
-    which the power drawn from the ports, less every loss, is the load power.
-    With alpha = 0, infinite input capacitance and no switch resistance this
-    is the published model.
+    With alpha = 0, input and output capacitors far above C and switches of
+    ideal_resistances this is the published model.
     """
     linear = linear or NetworkModel(network, [pump.name for pump in pumps])
     found, = full_points(linear, pumps, ratios, load_resistance, [capacitance], [frequency], alpha,
-                         [input_capacitances], [fsl_resistances], [quiescent_power])
+                         [input_capacitances], [resistances], [output_capacitance], [quiescent_power])
     if isinstance(found, LossError):
         raise found
     return found

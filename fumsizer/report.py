@@ -48,6 +48,9 @@ def point_data(evaluation, names):
             "fsl_resistance_ohm": point.fsl_resistances[k],
             "input_capacitance_f": evaluation.input_capacitances[k],
         } for k, name in enumerate(names)},
+        "output_resistance_ohm": point.output_resistance,
+        "output_capacitance_f": evaluation.output_capacitance,
+        "switch_rise_at_resistance_corner": evaluation.switch_rise,
         "losses_w": dict(point.losses),
         "quiescent_power_w": point.quiescent_power,
         "conversion_efficiency_pct": point.conversion_efficiency,
@@ -80,12 +83,23 @@ def sizing_data(result, designer, inputs):
             "pump": item.pump, "multiplier": ratio_text(item.switch.multiplier), "node_voltage_v": item.switch.potential,
             "device": item.device, "length_um": item.length, "width_um": item.width,
             "bootstrapped": item.bootstrapped, "resistance_ohm_um": item.resistivity,
-        } for item in design.switches],
+            "resistance_typical_ohm": resistance,
+        } for item, resistance in zip(design.switches, design.resistances)],
         "quiescent_budget": {
-            "lines": [{"line": line, "capacitance_f": value, "source": source} for line, value, source in result.budget],
-            "total_capacitance_f": sum(value for _, value, _ in result.budget),
+            "corner": designer.choices.energy_corner,
+            "frequency_hz": designer.choices.quiescent_frequency,
+            "lines": [{"line": line, "budget_f": allowed, "estimate_f": estimate, "source": source}
+                      for line, allowed, estimate, source in result.budget],
+            "budget_f": sum(allowed for _, allowed, _, _ in result.budget),
+            "estimate_f": sum(estimate for _, _, estimate, _ in result.budget),
             "power_w": result.budget_power,
         },
+        "predictions": [{
+            "corner": prediction.corner, "capacitance_f": prediction.capacitance, "alpha": prediction.alpha,
+            "reached": not isinstance(prediction.point, Exception),
+            "rows": {row: {"figure": figure, "min": low, "max": high, "met": met}
+                     for row, (figure, low, high, met) in prediction.rows.items()},
+        } for prediction in result.predictions],
         "grid": [{"capacitance_f": c, "frequency_hz": f, "design_pair": pair and [ratio_text(r) for r in pair],
                   "end_to_end_efficiency_pct": eta, "within_design_window": margin}
                  for c, f, pair, eta, margin in result.grid],
@@ -139,7 +153,9 @@ def report_text(result, designer, inputs):
             ["C_OUT", format_value(result.output_capacitance, "F"),
              f"ripple expression with the chain's share, {choices.current_margin:.2f} x I_L and a code "
              f"{(choices.slow_code - 1) * 100:.0f} % slow, to {choices.ripple_share:.2f} of the limit"],
-            ["Ripple at tt", format_value(result.ripple, "V"), f"limit {format_value(result.ripple_limit, 'V')}"],
+            ["Ripple at tt", format_value(result.ripple, "V"),
+             f"periodic steady state, against a limit of {format_value(result.ripple_limit, 'V')}; the expression "
+             f"that sizes C_OUT reads higher"],
         ]),
         "",
         "## 2 Ratio pairs",
@@ -166,15 +182,22 @@ def report_text(result, designer, inputs):
     lines += [table(["Pair", "P_OUT", "R_IN", "Window"], pair_rows), "", "![Output power over ratio pairs](power_pairs.png)", ""]
 
     point = design.point
-    lines += ["## 3 Losses at the design pair", "", "The power lost in each part at the design pair is given below.", ""]
+    lines += ["## 3 Losses at the design pair", "",
+              "The power lost at the design pair is given below. The whole is the ports' power less P_OUT in the "
+              "periodic steady state. Of it, charge redistribution is I_L^2 R_SSL, switch resistance is I_L^2 times "
+              "the output impedance above R_SSL, and bottom plate is alpha C f dV^2 over the plates, dV taken between "
+              "the ends of the phases. The last line is the rest, chiefly the plate charge drawn through the "
+              "capacitors below each plate.", ""]
     loss_rows = [[name, format_value(value, "W")] for name, value in point.losses.items()]
     loss_rows.append(["quiescent power at tt", format_value(point.quiescent_power, "W")])
     lines += [table(["Loss", "Power"], loss_rows), "",
               f"PCE is {point.conversion_efficiency:.1f} % (eq 22) and end-to-end efficiency {point.end_to_end_efficiency:.1f} % (eq 24).",
               "", "![Loss against frequency](loss_frequency.png)", ""]
 
-    lines += ["## 4 Input capacitors", "", "Each port's input capacitor holds its loss to "
-              f"{choices.input_loss_share:.0%} of the port's power.", ""]
+    lines += ["## 4 Input capacitors", "",
+              "Each port's input capacitor is sized so that I^2 / (2 C_IN f), its loss when the charge phase settles "
+              f"fully, is {choices.input_loss_share:.0%} of the port's power. The model solves the capacitor within "
+              "the charge-phase network, where its loss is smaller.", ""]
     cin_rows = []
     for k, name in enumerate(names):
         voltage = point.port_voltages[k]
@@ -184,42 +207,86 @@ def report_text(result, designer, inputs):
     lines += [table(["Port", "Port voltage", "C_IN", "Kind"], cin_rows), ""]
 
     lines += ["## 5 Switches", "",
-              f"Each switch of the design pair is listed below, sized at {choices.resistance_corner} for an R_FSL of "
-              f"{choices.fsl_share:g} R_SSL per pump with widths as the charge multiplier times the square root of the "
-              f"resistance per width. A bootstrapped gate serves where no plain device is under "
-              f"{format_value(choices.band_limit, 'Ohm um')} at {choices.resistance_corner}.", ""]
+              f"Each switch of the design pair is listed below. The widths go as the charge multiplier times the "
+              f"square root of the resistance per width, and one scale for all is set at "
+              f"{choices.resistance_corner} so that the switches raise the output impedance by "
+              f"{choices.switch_rise:.1%} over its value with every phase settled, in the periodic steady state "
+              f"with stiff ports and no plates. "
+              f"A bootstrapped gate serves where no plain device is under "
+              f"{format_value(choices.band_limit, 'Ohm um')} at {choices.resistance_corner}. R is the resistance "
+              f"at {choices.typical_corner}.", ""]
     switch_rows = [[item.switch.phase, item.switch.capacitor, item.switch.node, f"{item.switch.potential:.3f} V",
                     ratio_text(item.switch.multiplier), item.device + (" bootstrapped" if item.bootstrapped else ""),
-                    f"{item.length:g}", f"{item.width:.2f}", format_value(item.resistance, "Ohm")]
-                   for item in design.switches]
+                    f"{item.length:g}", f"{item.width:.2f}", format_value(resistance, "Ohm")]
+                   for item, resistance in zip(design.switches, design.resistances)]
     lines += [table(["Phase", "Capacitor", "Node", "Node voltage", "a", "Device", "L (um)", "W (um)", "R"], switch_rows), ""]
     fsl = ", ".join(f"{name} {format_value(r, 'Ohm')}" for name, r in zip(names, point.fsl_resistances))
     ssl = ", ".join(f"{name} {format_value(r, 'Ohm')}" for name, r in zip(names, point.ssl_resistances))
-    lines += [f"R_SSL is {ssl}. R_FSL is {fsl}.", ""]
+    lines += [f"R_SSL is {ssl}, {format_value(sum(point.ssl_resistances), 'Ohm')} in all, and the output impedance "
+              f"with every phase settled is {format_value(point.settled_resistance, 'Ohm')}. With the switches at "
+              f"{choices.typical_corner} it is {format_value(point.output_resistance, 'Ohm')}, and at "
+              f"{choices.resistance_corner} {design.switch_rise:.1%} above the settled figure. For comparison, "
+              f"2 sum(R a^2) at {choices.typical_corner} is {fsl}.", ""]
 
-    total = sum(value for _, value, _ in result.budget)
+    allowed = sum(value for _, value, _, _ in result.budget)
+    estimate = sum(value for _, _, value, _ in result.budget)
+    limit = designer.limits["p_q"][1]
     lines += ["## 6 Quiescent budget", "",
-              f"The switched capacitance at {choices.energy_corner} ({hot.vdd:g} V) is given line by line below. "
-              "Lines marked budget hold the budgeted values of parts that the tool does not size yet.", ""]
-    budget_rows = [[line, f"{value * 1e15:.1f} fF", source] for line, value, source in result.budget]
-    budget_rows.append(["total", f"{total * 1e15:.1f} fF", ""])
-    allowed = choices.switch_budget + sum(value for _, value in choices.budget_lines)
-    verdict = "within" if within_budget(total, allowed) else "over"
-    lines += [table(["Line", "Capacitance", "Source"], budget_rows), "",
-              f"The total is {verdict} the budget of {allowed * 1e15:.0f} fF, of which the switch gates are given "
-              f"{choices.switch_budget * 1e15:.0f} fF. "
-              f"With {format_value(choices.leakage_budget, 'W')} of leakage this is {format_value(result.budget_power, 'W')} "
-              f"at {format_value(result.frequency, 'Hz')}, against a limit of "
-              f"{designer.limits['p_q'][1]:g} uW. The switches alone leak about "
-              f"{format_value(design.leakage_hot, 'W')} at {choices.energy_corner} with VDD across each.", ""]
+              f"The switched capacitance at {choices.energy_corner} ({hot.vdd:g} V) is given line by line below, "
+              "against the budget. The switch gates are sized here, the phase generator is taken at its measured "
+              "figure as drawn, and the other lines stand at their budget until their parts are sized.", ""]
+    budget_rows = [[line, f"{value * 1e15:.1f} fF", f"{guess * 1e15:.1f} fF", source]
+                   for line, value, guess, source in result.budget]
+    budget_rows.append(["total", f"{allowed * 1e15:.1f} fF", f"{estimate * 1e15:.1f} fF", ""])
+    verdict = "within" if within_budget(estimate, allowed) else "over"
+    lines += [table(["Line", "Budget", "Estimate", "Source"], budget_rows), "",
+              f"The estimate is {verdict} the budget. With {format_value(choices.leakage_budget, 'W')} of leakage it "
+              f"gives a P_Q of {format_value(result.budget_power, 'W')} at "
+              f"{format_value(choices.quiescent_frequency, 'Hz')}, the specification's condition, against a limit "
+              f"of {limit:g} uW. The switches alone leak about {format_value(design.leakage_hot, 'W')} at "
+              f"{choices.energy_corner} with VDD across each.", ""]
 
-    lines += ["## 7 Chain order", "", "The five orders of least plate loss and switch gate power at the design pair "
-              "are listed below. Orders of equal cost differ only in where a stage that the design pair bypasses "
-              "sits, and the first of them in name order is taken.", ""]
+    lines += ["## 7 Predicted rows at each corner", "",
+              "The design is solved again at each corner of the specification, with C at the corner's capacitor "
+              "corner, alpha C held, the switches at the corner's device tables and P_Q at the corner's VDD and "
+              f"{format_value(choices.quiescent_frequency, 'Hz')}. Each predicted row is listed below with its "
+              "figure and its limit.", ""]
+    header = ["Row", "Limit"] + [prediction.corner for prediction in result.predictions]
+    names_of_rows = list(dict.fromkeys(row for prediction in result.predictions for row in prediction.rows))
+    prediction_rows = []
+    for row in names_of_rows:
+        low, high = next(prediction.rows[row][1:3] for prediction in result.predictions if row in prediction.rows)
+        bound = " to ".join(f"{value:g}" for value in (low, high) if value is not None) if low and high else (
+            f"min {low:g}" if low is not None else f"max {high:g}" if high is not None else "no row")
+        cells = []
+        for prediction in result.predictions:
+            if row not in prediction.rows:
+                cells.append("no operating point")
+                continue
+            figure, _, _, met = prediction.rows[row]
+            cells.append(f"{figure:.4g}" + ("" if met is None else " met" if met else " MISSED"))
+        prediction_rows.append([row, bound] + cells)
+    lines += [table(header, prediction_rows), ""]
+    missed = [(prediction.corner, row, values) for prediction in result.predictions
+              for row, values in prediction.rows.items() if values[3] is False]
+    if missed:
+        for corner, row, (figure, low, high, _) in missed:
+            over = figure - high if high is not None and figure > high else low - figure
+            lines.append(f"Row {row} is predicted to miss at {corner} by {over:.3g}.")
+    else:
+        lines.append("Every predicted row is met at every corner.")
+    lines += ["", "C and alpha at each corner are "
+              + ", ".join(f"{prediction.corner} {format_value(prediction.capacitance, 'F')} and "
+                          f"{prediction.alpha * 100:.3f} %" for prediction in result.predictions) + ".", ""]
+
+    lines += ["## 8 Chain order", "", "The five orders that fall least short of the sources' available power, "
+              "switch gate power added, at the reference point are listed below. Orders of equal cost differ only in "
+              "where a stage that the pair bypasses sits, and the first of them in name order is taken.", ""]
     best = sorted(result.chain_scores)[:5]
-    lines += [table(["Order", "Plate and gate power"], [[" / ".join(order), format_value(cost, "W")] for cost, order in best]), ""]
+    lines += [table(["Order", "Shortfall and gate power"],
+                    [[" / ".join(order), format_value(cost, "W")] for cost, order in best]), ""]
 
-    lines += ["## 8 Capacitance and frequency", "",
+    lines += ["## 9 Capacitance and frequency", "",
               "The design pair and end-to-end efficiency at each point of the grid are listed below; a dash marks a "
               "point with no pair inside the specification's impedance rows.", ""]
     grid_rows = [[format_value(c, "F"), format_value(f, "Hz"), pair_text(pair) if pair else "-",

@@ -42,7 +42,7 @@ class Choices:
     """Choices of the sizing that no limit fixes, each with its reason in the report."""
 
     alpha: float = 0.008                      # plate and wiring capacitance over C
-    fsl_share: float = 0.4                    # R_FSL over R_SSL at the operating point
+    switch_rise: float = 0.077                # output impedance that the switches add, over its settled value
     design_window: float = 0.15               # design pair: each R_IN within this share of its source at tt
     input_loss_share: float = 0.03            # input-capacitor loss over the port's power
     band_limit: float = 50e3                  # ohm um above which a plain switch counts as off
@@ -60,15 +60,23 @@ class Choices:
     typical_corner: str = "tt"
     mim_density: float = 2e-15                # F per um2 of cap_mim_m3_1
     mim_edge: float = 0.15                    # um added to each side by the model
-    budget_lines: tuple = (                   # switched capacitance at ff_hot, F
-        ("drivers", 50e-15),
-        ("phase spine and decoder multiplexers", 50e-15),
-        ("ring oscillator and output buffer", 80e-15),
-        ("phase generator", 20e-15),
-        ("margin", 20e-15),
+    mim_corners: tuple = (                    # cap corner, F per um2 and F per um of cap_mim_m3_1
+        ("typical", 2.000e-15, 0.19e-15),
+        ("high",    2.231e-15, 0.35e-15),
+        ("low",     1.778e-15, 0.03e-15),
     )
-    switch_budget: float = 150e-15            # switch gates with bootstrap overhead, F at ff_hot
+    budget_lines: tuple = (                   # line, budget and estimate of switched capacitance at ff_hot, F
+        ("drivers",                              45e-15,  45e-15, "budget"),
+        ("phase spine and decoder multiplexers", 40e-15,  40e-15, "budget"),
+        ("ring oscillator and output buffer",    78e-15,  78e-15, "budget"),
+        ("phase generator",                      40e-15, 101e-15, "measured as drawn"),
+        ("margin",                               20e-15,  20e-15, "budget"),
+    )
+    switch_budget: float = 125e-15            # switch gates with bootstrap overhead, F at ff_hot
     leakage_budget: float = 0.1e-6            # W at ff_hot
+    quiescent_frequency: float = 1e6          # Hz at which the p_q row is specified
+    stiff_share: float = 100                  # input capacitance over C that stands for a held port
+    dead_share: float = 0.005                 # non-overlap time over the period
 
 
 # ----------------------------------------------------------------------------
@@ -180,17 +188,15 @@ def ripple(load_current, period, capacitance, output_capacitance, ratios):
 
 
 def output_capacitance(load_current, period, capacitance, ratios, target):
-    """Least C_OUT whose ripple is at most target, found by bisection."""
-    low, high = 1e-15, 1e-6
-    if ripple(load_current, period, capacitance, high, ratios) > target:
+    """Least C_OUT whose ripple is at most target, the positive root of the ripple expression."""
+    if not target > 0:
+        raise SizingError(f"a ripple target of {target * 1e3:.3g} mV can't be held")
+    chain = capacitance / float(sum(ratios))
+    charge = load_current * period / 2 / target
+    found = ((2 * charge - chain) + math.sqrt((chain - 2 * charge) ** 2 + 4 * charge * chain)) / 2
+    if found > 1e-6:
         raise SizingError(f"no C_OUT below 1 uF holds the ripple to {target * 1e3:.3g} mV")
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if ripple(load_current, period, capacitance, middle, ratios) > target:
-            low = middle
-        else:
-            high = middle
-    return high
+    return found
 
 
 def input_capacitance(port_current, port_power, frequency, share):
@@ -293,6 +299,32 @@ def choose_device(tables, switch, choices, corners, frequency, lengths, merits=N
     return choose_devices(tables, [switch.potential], choices, corners, frequency, lengths, merits)[0]
 
 
+def switch_weights(rows, tables, choices, corners, frequencies, lengths, merits=None):
+    """Device of each switch of each row, and its width weight a sqrt(rho).
+
+    rows are lists of switches of the same places, one a point, and
+    frequencies holds the frequency of each row. Returns the choices of
+    choose_devices, a row each, and an array of weights.
+    """
+    count = len(rows[0])
+    potentials = [switch.potential for row in rows for switch in row]
+    chosen = choose_devices(tables, potentials, choices, corners, np.repeat(frequencies, count), lengths, merits)
+    charges = np.array([float(switch.multiplier) for switch in rows[0]])
+    resistivities = np.array([choice[3] for choice in chosen]).reshape(len(rows), count)
+    return [chosen[r * count:(r + 1) * count] for r in range(len(rows))], charges[None, :] * np.sqrt(resistivities)
+
+
+def switch_widths(weights, owners, targets, least_width):
+    """Widths W_i = lambda a_i sqrt(rho_i), lambda = 2 sum(a_i sqrt(rho_i)) / R_FSL over each pump.
+
+    owners is a (pumps, switches) array of ones where a switch belongs to a
+    pump and targets a (rows, pumps) array of R_FSL targets.
+    """
+    sums = weights @ owners.T
+    scales = (2 * sums / targets) @ owners
+    return np.maximum(least_width, scales * weights)
+
+
 def size_switch_rows(rows, pump_of, targets, tables, choices, corners, frequencies, lengths, merits=None):
     """size_switches at several points, a row of switches of the same places at each.
 
@@ -300,29 +332,13 @@ def size_switch_rows(rows, pump_of, targets, tables, choices, corners, frequenci
     """
     if not rows:
         return []
-    places = rows[0]
-    count = len(places)
-    potentials = [switch.potential for row in rows for switch in row]
-    chosen = choose_devices(tables, potentials, choices, corners, np.repeat(frequencies, count), lengths, merits)
-
-    # Widths W_i = lambda a_i sqrt(rho_i), one lambda for each pump of each row
-    charges = np.array([float(switch.multiplier) for switch in places])
-    resistivities = np.array([choice[3] for choice in chosen]).reshape(len(rows), count)
-    weights = charges[None, :] * np.sqrt(resistivities)
-    pumps = [pump_of[switch.capacitor] for switch in places]
-    sized_rows = []
-    for r, row in enumerate(rows):
-        sized = []
-        for pump, target in targets[r].items():
-            members = [k for k in range(count) if pumps[k] == pump]
-            if not members:
-                continue
-            scale = 2 * float(weights[r, members].sum()) / target
-            for k in members:
-                sized.append(SizedSwitch(row[k], pump, *chosen[r * count + k],
-                                         max(choices.least_width, scale * float(weights[r, k]))))
-        sized_rows.append(sized)
-    return sized_rows
+    chosen, weights = switch_weights(rows, tables, choices, corners, frequencies, lengths, merits)
+    names = list(dict.fromkeys(pump_of[switch.capacitor] for switch in rows[0]))
+    owners = np.array([[pump_of[switch.capacitor] == name for switch in rows[0]] for name in names], dtype=float)
+    goals = np.array([[row_targets.get(name, np.inf) for name in names] for row_targets in targets])
+    widths = switch_widths(weights, owners, goals, choices.least_width)
+    return [[SizedSwitch(switch, pump_of[switch.capacitor], *chosen[r][k], float(widths[r, k]))
+             for k, switch in enumerate(row)] for r, row in enumerate(rows)]
 
 
 def size_switches(switches, pump_of, targets, tables, choices, corners, frequency, lengths, merits=None):
@@ -360,10 +376,32 @@ class Evaluation:
     point: losses.FullPoint
     switches: tuple
     input_capacitances: tuple
+    output_capacitance: float
+    resistances: tuple                  # ohms of each switch at the typical corner, in circuit order
+    switch_rise: float                  # output impedance added by the switches at the resistance corner
     gate_capacitance_typical: float
     gate_capacitance_hot: float
     leakage_hot: float
     quiescent_power: float
+
+
+def corner_resistances(sized, tables, corner):
+    """Resistance of each sized switch at a corner, at its node voltage.
+
+    A bootstrapped switch is taken as an NMOS with its source at 0 V, as
+    choose_devices takes it.
+    """
+    devices = sorted({(item.device, item.length) for item in sized})
+    potentials = [0.0 if item.bootstrapped else item.switch.potential for item in sized]
+    table = tables.resistances(devices, corner, potentials)
+    return np.array([table[k, devices.index((item.device, item.length))] / item.width
+                     for k, item in enumerate(sized)])
+
+
+def ripple_capacitance(choices, load_current, frequency, capacitance, pair, limit):
+    """C_OUT for the ripple limit with the margins of choices."""
+    return output_capacitance(load_current * choices.current_margin, choices.slow_code / frequency, capacitance,
+                              pair, choices.ripple_share * limit)
 
 
 class Designer:
@@ -409,7 +447,13 @@ class Designer:
         return self.models[key]
 
     def fixed_capacitance(self):
-        return sum(value for _, value in self.choices.budget_lines)
+        """Switched capacitance at ff_hot of every line but the switch gates, at its estimate."""
+        return sum(estimate for _, _, estimate, _ in self.choices.budget_lines)
+
+    def quiescent_power(self, gate_capacitance, corner, frequency):
+        """P_Q of the switch gates and the other lines at a corner's VDD, with the leakage budget."""
+        return ((gate_capacitance + self.fixed_capacitance()) * self.corners[corner].vdd ** 2 * frequency
+                + self.choices.leakage_budget)
 
     def evaluate(self, pair, capacitance, frequency, chain=None):
         """The design point of a pair, sized for it."""
@@ -431,22 +475,67 @@ class Designer:
             self.evaluations.update(zip(missing, found))
         return [self.evaluations[key] for key in keys]
 
+    def switch_scales(self, linear, weights, owners, ssl, capacitances, frequencies, resistivities):
+        """R_FSL over R_SSL at which the switches raise the output impedance by switch_rise, at each point.
+
+        The rise is taken over the output impedance with every phase settled.
+
+        The rise grows with the scale, so a secant on the logarithms of both,
+        kept inside the bracket found so far, closes on it. Where even the
+        least widths leave the rise under its target they are taken.
+        """
+        target = self.choices.switch_rise
+        points = len(capacitances)
+        totals = losses.output_resistances(linear, capacitances, frequencies,
+                                           losses.ideal_resistances(linear, capacitances, frequencies),
+                                           dead_share=self.choices.dead_share)
+
+        def rise(scales):
+            widths = switch_widths(weights, owners, scales[:, None] * ssl, self.choices.least_width)
+            found = losses.output_resistances(linear, capacitances, frequencies, resistivities / widths,
+                                              dead_share=self.choices.dead_share)
+            return np.maximum(found / totals - 1, 1e-12), widths
+
+        low, high = np.full(points, np.nan), np.full(points, np.nan)
+        low_rise, high_rise = np.full(points, np.nan), np.full(points, np.nan)
+        scales = np.full(points, 0.4)
+        for _ in range(60):
+            rises, widths = rise(scales)
+            error = np.log(rises / target)
+            if np.all(np.abs(error) < 1e-3):
+                return scales, widths, rises
+            under = rises < target
+            low, low_rise = np.where(under, scales, low), np.where(under, rises, low_rise)
+            high, high_rise = np.where(under, high, scales), np.where(under, high_rise, rises)
+            bracketed = np.isfinite(low) & np.isfinite(high)
+            with np.errstate(divide="ignore", invalid="ignore"):
+                slope = (np.log(high_rise) - np.log(low_rise)) / (np.log(high) - np.log(low))
+                secant = np.exp(np.log(low) + (np.log(target) - np.log(low_rise)) / slope)
+            middle = np.sqrt(low * high)
+            inside = bracketed & np.isfinite(secant) & (secant > low) & (secant < high)
+            guess = np.where(inside, secant, middle)
+            guess = np.where(bracketed, guess, np.where(under, scales * np.maximum(2.0, target / rises), scales / 4))
+            floor = under & (scales > 1e6)
+            scales = np.where(floor | (np.abs(error) < 1e-3), scales, guess)
+            if np.all(floor | (np.abs(error) < 1e-3)):
+                return scales, widths, rises
+        raise SizingError(f"{linear.network.label}: the switch widths did not close on a rise of {target:.3g}")
+
     def sized_points(self, pair, chain, points):
         choices = self.choices
         network, linear = self.network(pair, chain)
         load = self.topology.load_resistance
-        typical = self.corners[choices.typical_corner]
-        hot = self.corners[choices.energy_corner]
         ports = len(self.pumps)
-        capacitances = [c for c, _ in points]
-        frequencies = [f for _, f in points]
-        unbounded = np.full((len(points), ports), np.inf)
+        capacitances = np.array([c for c, _ in points], dtype=float)
+        frequencies = np.array([f for _, f in points], dtype=float)
+        held = np.outer(capacitances * choices.stiff_share, np.ones(ports))
+        limit = self.limits["ripple"][1] * 1e-3
 
-        # Switches sized at the operating point without switch and input losses
-        firsts = losses.full_points(linear, self.pumps, pair, load, capacitances, frequencies, choices.alpha,
-                                    unbounded, np.zeros((len(points), ports)), np.zeros(len(points)))
-        results, sized_of, fsl, gates_typical, gates_hot, leakage_hot = {}, {}, {}, {}, {}, {}
-        rows, targets, reached = [], [], []
+        # Operating point with fully settled phases and the ports held by their sources
+        firsts = losses.full_points(linear, self.pumps, pair, load, capacitances, frequencies, choices.alpha, held,
+                                    losses.ideal_resistances(linear, capacitances, frequencies),
+                                    10 * capacitances, np.zeros(len(points)), choices.dead_share)
+        results, rows, reached = {}, [], []
         for k, (first, (capacitance, frequency)) in enumerate(zip(firsts, points)):
             if isinstance(first, losses.LossError):
                 results[k] = first
@@ -462,40 +551,58 @@ class Designer:
                                               f"{capacitance * 1e12:g} pF, {frequency / 1e6:.4g} MHz: {error}")
                 continue
             rows.append(switches)
-            targets.append({name: choices.fsl_share * ssl for name, ssl in zip(self.names, first.ssl_resistances)})
             reached.append(k)
-        sized_rows = size_switch_rows(rows, self.pump_of, targets, self.tables, choices, self.corners,
-                                      [frequencies[k] for k in reached], self.lengths, self.merits)
-        for k, sized in zip(reached, sized_rows):
-            sized_of[k] = tuple(sized)
-            fsl[k] = [losses.fsl_resistance([item for item in sized if item.pump == name]) for name in self.names]
-            gates_typical[k] = gate_capacitance(sized, self.tables, choices.typical_corner, choices)
-            gates_hot[k] = gate_capacitance(sized, self.tables, choices.energy_corner, choices)
-            leakage_hot[k] = switch_leakage(sized, self.tables, choices.energy_corner, hot.vdd)
+        if not reached:
+            return [results[k] for k in range(len(points))]
 
-        # Input capacitors at the point with switch losses, then the point with both
-        live = sorted(sized_of)
-        if live:
-            quiescent = [(gates_typical[k] + self.fixed_capacitance()) * typical.vdd ** 2 * frequencies[k]
-                         for k in live]
-            arguments = (linear, self.pumps, pair, load, [capacitances[k] for k in live],
-                         [frequencies[k] for k in live], choices.alpha)
-            sizing_points = losses.full_points(*arguments, unbounded[:len(live)], [fsl[k] for k in live], quiescent)
-            inputs = {}
-            for k, sizing_point in zip(live, sizing_points):
-                if isinstance(sizing_point, losses.LossError):
-                    results[k] = sizing_point
-                    continue
-                inputs[k] = tuple(input_capacitance(current, power, frequencies[k], choices.input_loss_share)
-                                  for current, power in zip(sizing_point.port_currents, sizing_point.input_powers))
-            finals = losses.full_points(*arguments, [inputs.get(k, (np.inf,) * ports) for k in live],
-                                        [fsl[k] for k in live], quiescent)
-            for k, point, power in zip(live, finals, quiescent):
-                if k in results:
-                    continue
-                results[k] = point if isinstance(point, losses.LossError) else Evaluation(
-                    pair, chain, capacitances[k], frequencies[k], point, sized_of[k], inputs[k],
-                    gates_typical[k], gates_hot[k], leakage_hot[k], power)
+        # Devices at the resistance corner, widths scaled to the rise in output impedance
+        chosen, weights = switch_weights(rows, self.tables, choices, self.corners, frequencies[reached],
+                                         self.lengths, self.merits)
+        owners = np.array([[self.pump_of[switch.capacitor] == name for switch in rows[0]] for name in self.names],
+                          dtype=float)
+        ssl = np.array([firsts[k].ssl_resistances for k in reached])
+        resistivities = np.array([[choice[3] for choice in row] for row in chosen])
+        _, widths, rises = self.switch_scales(linear, weights, owners, ssl, capacitances[reached],
+                                              frequencies[reached], resistivities)
+        sized_of, typical = {}, {}
+        for r, k in enumerate(reached):
+            sized_of[k] = tuple(SizedSwitch(switch, self.pump_of[switch.capacitor], *chosen[r][i], float(widths[r, i]))
+                                for i, switch in enumerate(rows[r]))
+            typical[k] = corner_resistances(sized_of[k], self.tables, choices.typical_corner)
+
+        # Input capacitors at the point with its switches, then the point with both capacitors
+        live = reached
+        gates_typical = {k: gate_capacitance(sized_of[k], self.tables, choices.typical_corner, choices) for k in live}
+        quiescent = [self.quiescent_power(gates_typical[k], choices.typical_corner, frequencies[k]) for k in live]
+        outputs = [ripple_capacitance(choices, firsts[k].load_current, frequencies[k], capacitances[k], pair, limit)
+                   for k in live]
+        arguments = (linear, self.pumps, pair, load, capacitances[live], frequencies[live], choices.alpha)
+        seconds = losses.full_points(*arguments, held[live], [typical[k] for k in live], outputs, quiescent,
+                                     choices.dead_share)
+        inputs = {}
+        for k, second in zip(live, seconds):
+            if isinstance(second, losses.LossError):
+                results[k] = second
+                continue
+            inputs[k] = tuple(input_capacitance(current, power, frequencies[k], choices.input_loss_share)
+                              for current, power in zip(second.port_currents, second.input_powers))
+        outputs = [ripple_capacitance(choices, second.load_current, frequencies[k], capacitances[k], pair, limit)
+                   if k in inputs else 10 * capacitances[k] for k, second in zip(live, seconds)]
+        finals = losses.full_points(*arguments, [inputs.get(k, held[k]) for k in live], [typical[k] for k in live],
+                                    outputs, quiescent, choices.dead_share)
+        for r, (k, point, power, c_out) in enumerate(zip(live, finals, quiescent, outputs)):
+            if k in results:
+                continue
+            if isinstance(point, losses.LossError):
+                results[k] = point
+                continue
+            sized = sized_of[k]
+            results[k] = Evaluation(
+                pair, chain, float(capacitances[k]), float(frequencies[k]), point, sized, inputs[k], float(c_out),
+                tuple(typical[k].tolist()), float(rises[r]), gates_typical[k],
+                gate_capacitance(sized, self.tables, choices.energy_corner, choices),
+                switch_leakage(sized, self.tables, choices.energy_corner, self.corners[choices.energy_corner].vdd),
+                power)
         return [results[k] for k in range(len(points))]
 
     def in_window(self, evaluation):
@@ -541,7 +648,7 @@ class Designer:
         return tuple(model.optimal_pair(sources, self.topology.load_resistance, capacitance, frequency, available))
 
     def chain_order(self, pair, capacitance, frequency):
-        """The stage order of least plate loss and switch gate power at a pair."""
+        """The stage order of least power short of the sources' available power, switch gate power added, at a pair."""
         scored, errors = [], []
         orders = list(itertools.permutations(self.topology.chain))
         for chain in orders:
@@ -550,7 +657,8 @@ class Designer:
             except losses.LossError as error:
                 errors.append(error)
                 continue
-            cost = (evaluation.point.losses["bottom plate"]
+            point = evaluation.point
+            cost = (sum(point.available_powers) - point.output_power
                     + evaluation.gate_capacitance_typical * self.corners[self.choices.typical_corner].vdd ** 2 * frequency)
             scored.append((cost, chain, evaluation))
         if not scored:
@@ -565,6 +673,70 @@ class Designer:
 
 
 # ----------------------------------------------------------------------------
+# Predictions at the corners
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    capacitance: float
+    alpha: float
+    point: object                       # FullPoint, or the LossError where none is reached
+    ripple: float
+    quiescent_power: float              # at quiescent_frequency
+    rows: dict                          # row: (figure in the row's unit, min, max, met or None without a row)
+
+
+def mim_scale(choices, side, cap):
+    """Capacitance of a square cap_mim_m3_1 plate at a capacitor corner, over its typical value."""
+    densities = {name: (area, edge) for name, area, edge in choices.mim_corners}
+    if cap not in densities:
+        raise SizingError(f"no cap_mim_m3_1 densities for the {cap} capacitor corner")
+    (area, edge), (typical_area, typical_edge) = densities[cap], densities["typical"]
+    return (area * side * side + 4 * edge * side) / (typical_area * side * side + 4 * typical_edge * side)
+
+
+def predict(designer, design):
+    """The figure of every row that the tool predicts, at each corner of the specification.
+
+    Each corner takes its capacitor corner for C, its device tables for the
+    switches and its VDD for the quiescent power. The plate and wiring
+    capacitance alpha C has no corner in the kit, so it is held and alpha
+    moves inversely with C. C_IN, C_OUT, f and the switch node voltages are
+    held at their typical values.
+    """
+    choices = designer.choices
+    _, linear = designer.network(design.pair, design.chain)
+    side = mim_side(design.capacitance, choices)
+    limits = designer.limits
+    found = []
+    for name, corner in designer.corners.items():
+        capacitance = design.capacitance * mim_scale(choices, side, corner.cap)
+        alpha = choices.alpha * design.capacitance / capacitance
+        gates = gate_capacitance(design.switches, designer.tables, name, choices)
+        operating = designer.quiescent_power(gates, name, design.frequency)
+        quiescent = designer.quiescent_power(gates, name, choices.quiescent_frequency)
+        point, = losses.full_points(linear, designer.pumps, design.pair, designer.topology.load_resistance,
+                                    [capacitance], [design.frequency], alpha, [design.input_capacitances],
+                                    [corner_resistances(design.switches, designer.tables, name)],
+                                    [design.output_capacitance], [operating], choices.dead_share)
+        figures = {"p_q": quiescent * 1e6}
+        ripple_figure = float("nan")
+        if not isinstance(point, losses.LossError):
+            ripple_figure = point.ripple
+            figures |= {"eta_e2e": point.end_to_end_efficiency, "pce": point.conversion_efficiency,
+                        "ripple": ripple_figure * 1e3}
+            figures |= {f"r_in_{pump}": r / 1e3 for pump, r in zip(designer.names, point.input_resistances)}
+        rows = {}
+        for row, figure in figures.items():
+            low, high = limits.get(row, (None, None))
+            met = None if row not in limits else (low is None or figure >= low) and (high is None or figure <= high)
+            rows[row] = (figure, low, high, met)
+        found.append(Prediction(name, capacitance, alpha, point, ripple_figure, quiescent, rows))
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Whole sizing
 # ----------------------------------------------------------------------------
 
@@ -572,7 +744,7 @@ class Designer:
 class Sizing:
     reference: tuple                    # (C, f) of the impedance rule
     chain: tuple
-    chain_scores: list                  # (plate and gate power, chain)
+    chain_scores: list                  # (power short of the available power with gate power, chain)
     grid: list                          # (C, f, design pair, end-to-end efficiency, within the design window)
     capacitance: float
     frequency: float
@@ -583,12 +755,13 @@ class Sizing:
     output_capacitance: float
     ripple: float
     ripple_limit: float
-    budget: list                        # (line, capacitance at ff_hot in F, source)
-    budget_power: float
+    budget: list                        # (line, budget, estimate at ff_hot in F, source)
+    budget_power: float                 # P_Q estimate at ff_hot and quiescent_frequency
     mim_side: float
     plate_alpha: float
     pair_table: list                    # (pair, output power, input resistances, in window)
     frequency_sweep: list               # (f, losses, quiescent power, end-to-end efficiency) at the design pair
+    predictions: list                   # Prediction at each corner of the specification
 
 
 def reference_point(designer):
@@ -684,16 +857,17 @@ def size(designer, progress=lambda text: None):
 
     # Output capacitor
     ripple_limit = designer.limits["ripple"][1] * 1e-3
-    load_current = design.point.load_current * choices.current_margin
-    period = choices.slow_code / frequency
-    c_out = output_capacitance(load_current, period, capacitance, design.pair, choices.ripple_share * ripple_limit)
-    designed_ripple = ripple(design.point.load_current, 1 / frequency, capacitance, c_out, design.pair)
+    c_out = design.output_capacitance
+    designed_ripple = design.point.ripple
 
-    # Quiescent budget at ff_hot
-    budget = [("switch gates with boost capacitors", design.gate_capacitance_hot, "sized")]
-    budget += [(line, value, "budget") for line, value in choices.budget_lines]
-    hot = corners[choices.energy_corner]
-    budget_power = sum(value for _, value, _ in budget) * hot.vdd ** 2 * frequency + choices.leakage_budget
+    # Quiescent estimate at ff_hot and the specification's frequency
+    budget = [("switch gates with boost capacitors", choices.switch_budget, design.gate_capacitance_hot, "sized")]
+    budget += [(line, allowed, estimate, source) for line, allowed, estimate, source in choices.budget_lines]
+    budget_power = designer.quiescent_power(design.gate_capacitance_hot, choices.energy_corner,
+                                            choices.quiescent_frequency)
+    predictions = predict(designer, design)
+    progress("rows predicted at " + ", ".join(prediction.corner for prediction in predictions))
+
     # Loss against frequency at the design pair
     sweep = []
     frequencies = [float(f) for f in np.geomspace(min(choices.frequencies), max(choices.frequencies), 40)]
@@ -706,4 +880,4 @@ def size(designer, progress=lambda text: None):
     progress("frequency sweep at the design pair done")
     return Sizing(reference, chain, scores, grid, capacitance, frequency, optimal_pair, optimal,
                   design, design_margin, c_out, designed_ripple, ripple_limit, budget, budget_power,
-                  mim_side(capacitance, choices), plate_alpha(capacitance, choices), pair_table, sweep)
+                  mim_side(capacitance, choices), plate_alpha(capacitance, choices), pair_table, sweep, predictions)

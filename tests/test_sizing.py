@@ -61,9 +61,9 @@ def test_window(factor, expected):
     assert sizing.within_window(22e3 * factor, 22e3, 0.15) is expected
 
 
-@pytest.mark.parametrize("value, expected", [(370e-15, True), (370.001e-15, False)])
+@pytest.mark.parametrize("value, expected", [(348e-15, True), (348.001e-15, False)])
 def test_budget(value, expected):
-    assert sizing.within_budget(value, 370e-15) is expected
+    assert sizing.within_budget(value, 348e-15) is expected
 
 
 # ----------------------------------------------------------------------------
@@ -194,10 +194,11 @@ def proof_designer(**changes):
     return sizing.Designer(topology.read(PROOF), devices.DeviceTables.load(TABLES), corners, rows, choices)
 
 
-# End-to-end efficiency at the design pair: 71.64 % at 100 pF and 758 kHz,
-# 71.98 % at 100 pF and 1 MHz, 72.98 % at 125 pF and 758 kHz and 72.37 % at
-# 125 pF and 1 MHz. With 1.5 points of slack all four are within reach of the
-# best, so the least C, 100 pF, is taken at its better frequency, 1 MHz.
+# End-to-end efficiency at the design pair: 73.21 % at 100 pF and 1 MHz,
+# 74.41 % at 125 pF and 758 kHz and 73.60 % at 125 pF and 1 MHz; at 100 pF
+# and 758 kHz no pair keeps both ports within the specification. With 1.5
+# points of slack the least C, 100 pF, is taken at the one frequency where
+# it has a pair, 1 MHz.
 @pytest.mark.parametrize("capacitances", [(100e-12, 125e-12), (125e-12, 100e-12)])
 @pytest.mark.parametrize("frequencies", [(758e3, 1e6), (1e6, 758e3)])
 def test_grid_takes_the_least_capacitance_within_slack(capacitances, frequencies):
@@ -205,12 +206,13 @@ def test_grid_takes_the_least_capacitance_within_slack(capacitances, frequencies
     result = sizing.size(designer)
     assert (result.capacitance, result.frequency) == (100e-12, 1e6)
     efficiencies = {(c, f): eta for c, f, _, eta, _ in result.grid}
-    assert efficiencies[125e-12, 758e3] > efficiencies[100e-12, 1e6] > efficiencies[100e-12, 758e3]
+    assert efficiencies[125e-12, 758e3] > efficiencies[125e-12, 1e6] > efficiencies[100e-12, 1e6]
+    assert efficiencies[100e-12, 758e3] is None
 
 
-# At 125 pF and 758 kHz the design pair (2, 4/3) sits at -13.0 and +16.6
-# percent and (2, 5/3) at -15.5 and -25.6 percent.
-@pytest.mark.parametrize("window, inside", [(0.17, True), (0.15, False)])
+# At 125 pF and 758 kHz the design pair (2, 4/3) sits at -4.3 and +11.6
+# percent and (2, 5/3) at -5.6 and -28.2 percent.
+@pytest.mark.parametrize("window, inside", [(0.12, True), (0.11, False)])
 def test_design_pair_flags_the_window(window, inside):
     designer = proof_designer(design_window=window)
     chain = ("solar.integer", "piezo.thirds", "piezo.integer", "solar.thirds")
@@ -232,8 +234,8 @@ def test_grid_with_repeated_or_no_values_fails(field, values):
 # Design point of the sizing datasheet
 # ----------------------------------------------------------------------------
 
-# The figures of doc/sizing.rst, section 3, as the default grid gave them on
-# commit cbd7c1a, held to their fourth significant figure.
+# The figures of doc/sizing.rst, section 3, as make size gave them with the
+# default grid, held to their fourth significant figure.
 def test_design_point_of_the_datasheet():
     corners, rows = sizing.read_specification(LIMITS)
     designer = sizing.Designer(topology.read(PROOF), devices.DeviceTables.load(TABLES), corners, rows)
@@ -243,15 +245,20 @@ def test_design_point_of_the_datasheet():
     assert result.capacitance == 125e-12 and result.frequency == figure(758.1e3)
     assert result.chain == ("solar.integer", "piezo.thirds", "piezo.integer", "solar.thirds")
     assert result.design.pair == result.optimal_pair == (F(2), F(4, 3))
-    assert not result.design_margin
-    assert design.input_resistances == figure((19.14e3, 112.0e3))
-    assert design.charge_ratios == figure((2.450, 1.363))
-    assert design.output_voltage == figure(1.587) and design.output_power == figure(10.08e-6)
-    assert design.end_to_end_efficiency == figure(72.98) and design.conversion_efficiency == figure(73.36)
-    assert result.design.input_capacitances == figure((1.179e-9, 202.7e-12))
-    assert result.output_capacitance == figure(465.7e-12) and result.ripple == figure(17.32e-3)
-    assert sum(value for _, value, _ in result.budget) == figure(296.8e-15)
-    assert result.budget_power == figure(955.5e-9)
+    assert result.design_margin
+    assert design.input_resistances == figure((21.06e3, 107.2e3))
+    assert design.charge_ratios == figure((2.299, 1.371))
+    assert design.output_voltage == figure(1.616) and design.output_power == figure(10.44e-6)
+    assert design.end_to_end_efficiency == figure(74.41) and design.conversion_efficiency == figure(74.56)
+    assert result.design.input_capacitances == figure((1.054e-9, 206.7e-12))
+    assert result.output_capacitance == figure(476.3e-12) and result.ripple == figure(13.21e-3)
+    assert result.design.gate_capacitance_hot == figure(62.33e-15)
+    assert sum(estimate for _, _, estimate, _ in result.budget) == figure(346.3e-15)
+    assert result.budget_power == figure(1.417e-6)
+    predicted = {prediction.corner: prediction.rows for prediction in result.predictions}
+    assert [predicted[corner]["r_in_solar"][0] for corner in ("tt", "ss_cold", "ff_hot")] == figure(
+        [21.06, 20.95, 21.49])
+    assert all(met for rows in predicted.values() for _, _, _, met in rows.values())
 
 
 # ----------------------------------------------------------------------------
@@ -290,7 +297,7 @@ def test_size_command_writes_the_report():
     assert files == ["loss_frequency.png", "power_pairs.png", "report.md", "sizing.json"]
     assert data["design_pair"]["pair"] == ["2", "4/3"]
     headings = [line for line in report_text.splitlines() if line.startswith("## ")]
-    assert [heading.split()[1] for heading in headings] == [str(k) for k in range(1, 9)]
+    assert [heading.split()[1] for heading in headings] == [str(k) for k in range(1, 10)]
 
 
 @pytest.mark.parametrize("arguments, words", [
@@ -345,10 +352,18 @@ def test_reference_point(designer):
     assert sizing.reference_point(designer) == (100e-12, 1e6)
 
 
-def test_budget_power_by_hand(designer):
-    result = sizing.size(designer)
-    total = sum(value for _, value, _ in result.budget)
-    assert result.budget_power == pytest.approx(total * 1.95 ** 2 * 1e6 + 0.1e-6, rel=1e-12)
+# The lines beside the switch gates hold 45 + 40 + 78 + 20 fF at their
+# budget and 101 fF for the phase generator as drawn, 284 fF. P_Q is taken
+# at ff_hot, 1.95 V, and at 1 MHz whatever the switching frequency, with
+# 0.1 uW of leakage.
+def test_budget_power_by_hand():
+    result = sizing.size(proof_designer(capacitances=(125e-12,), frequencies=(758e3,)))
+    gates = result.design.gate_capacitance_hot
+    assert [estimate for _, _, estimate, _ in result.budget] == pytest.approx(
+        [gates, 45e-15, 40e-15, 78e-15, 101e-15, 20e-15], rel=1e-12)
+    assert sum(allowed for _, allowed, _, _ in result.budget) == pytest.approx(348e-15, rel=1e-12)
+    assert result.budget_power == pytest.approx((gates + 284e-15) * 1.95 ** 2 * 1e6 + 0.1e-6, rel=1e-12)
+    assert result.frequency == 758e3
 
 
 @pytest.mark.parametrize("solar, expected", [(16.5e3, True), (16.49e3, False), (27.5e3, True), (27.51e3, False)])
@@ -371,3 +386,61 @@ def test_size_refuses_a_foreign_folder():
         assert result.exit_code != 0
         assert "notes.txt, which no sizing wrote" in result.output
         assert Path("out/notes.txt").read_text() == "keep me\n"
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+# A 100 um plate holds 2.231 fF/um2 x 1e4 um2 + 4 x 100 um x 0.35 fF/um =
+# 22.45 pF at the high corner, 17.79 pF at the low one and 20.08 pF typical
+@pytest.mark.parametrize("cap, expected", [("high", 22.45 / 20.076), ("low", 17.792 / 20.076), ("typical", 1.0)])
+def test_mim_scale_by_hand(cap, expected):
+    assert sizing.mim_scale(sizing.Choices(), 100.0, cap) == pytest.approx(expected, rel=1e-4)
+
+
+def test_mim_scale_of_an_unknown_corner_fails():
+    with pytest.raises(sizing.SizingError, match="no cap_mim_m3_1 densities for the nokit capacitor corner"):
+        sizing.mim_scale(sizing.Choices(), 100.0, "nokit")
+
+
+def test_corner_resistances_by_hand(designer):
+    plain = sizing.SizedSwitch(switch_at(0.3), "solar", "nfet_01v8", 0.15, False, 1e3, 2.0)
+    boosted = sizing.SizedSwitch(switch_at(0.9), "piezo", "nfet_01v8", 0.25, True, 1e3, 4.0)
+    found = sizing.corner_resistances([plain, boosted], designer.tables, "ff_hot")
+    tables = designer.tables
+    assert found.tolist() == pytest.approx([tables.resistance("nfet_01v8", 0.15, "ff_hot", 0.3) / 2.0,
+                                            tables.resistance("nfet_01v8", 0.25, "ff_hot", 0.0) / 4.0])
+
+
+@pytest.fixture(scope="module")
+def design_point():
+    designer = proof_designer(capacitances=(125e-12,), frequencies=(758.1e3,))
+    chain = ("solar.integer", "piezo.thirds", "piezo.integer", "solar.thirds")
+    return designer, designer.evaluate((F(2), F(4, 3)), 125e-12, 758.1e3, chain)
+
+
+# The piezo port reads 107.18 kOhm at tt, 106.79 at ss_cold and 108.38 at
+# ff_hot; a maximum just under the highest of them is missed there alone
+@pytest.mark.parametrize("high, missed", [(108.3, ["ff_hot"]), (108.4, []), (107.0, ["tt", "ff_hot"])])
+def test_prediction_marks_the_corners_past_a_limit(design_point, high, missed):
+    designer, design = design_point
+    held = designer.limits
+    try:
+        designer.limits = dict(held) | {"r_in_piezo": (72.0, high)}
+        found = sizing.predict(designer, design)
+    finally:
+        designer.limits = held
+    assert [prediction.corner for prediction in found if prediction.rows["r_in_piezo"][3] is False] == missed
+
+
+def test_prediction_of_a_row_without_a_limit_is_not_judged(design_point):
+    designer, design = design_point
+    held = designer.limits
+    try:
+        designer.limits = {name: bounds for name, bounds in held.items() if name != "pce"}
+        found = sizing.predict(designer, design)
+    finally:
+        designer.limits = held
+    assert all(prediction.rows["pce"][3] is None for prediction in found)
+    assert all(prediction.rows["eta_e2e"][3] is True for prediction in found)

@@ -27,11 +27,12 @@ The tool reads a topology description, such as `topologies/solar_piezo.toml` for
 |---|---|
 | `fumsizer multipliers TOPOLOGY` | Charge multipliers of every configuration of each pump, with the sum of their squares against the ratio |
 | `fumsizer model TOPOLOGY --cap 100p --freq 1meg` | Optimal pair of the published model, R_CP, R_IN, V_OUT, P_OUT and efficiencies at a pair, and the output power over every ratio pair, with pairs whose pump pulls its stack down marked |
-| `fumsizer size TOPOLOGY -o DIR` | Capacitors, switches, frequency, optimal and design pairs and the quiescent budget, written to DIR as sizing.json, report.md and two plots |
+| `fumsizer size TOPOLOGY -o DIR` | Capacitors, switches, frequency, optimal and design pairs, the quiescent budget and the predicted rows at each corner, written to DIR as sizing.json, report.md and two plots |
+| `fumsizer transient TOPOLOGY --sizing DIR -o RUNS` | The sized converter at a pair in ngspice, from ideal switches, capacitors, plates, sources and load, with the full model's figures beside the transient's |
 | `fumsizer calibrate --corners FILE -o TABLE` | Device tables of switch resistance, gate capacitance and leakage per micrometre, from ngspice at each corner |
 | `fumsizer phases FILE --vdd 1.8` | Non-overlap of a two-phase clock from the waveforms that the phases testbench writes |
 
-`fumsizer size` reads the specification that the topology names with its key `specification`, relative to the topology file, unless `--limits` gives another, so it runs from any folder. Its report names the specification and the device tables that it read. It writes DIR only if DIR is new, empty, or holds the unchanged results of an earlier sizing, which it replaces. Capacitances from 1 pF to 10 nF and frequencies from 1 kHz to 100 MHz are accepted, and as in SPICE `1M` is one millihertz, while `1meg` is one megahertz.
+`fumsizer size` reads the specification that the topology names with its key `specification`, relative to the topology file, unless `--limits` gives another, so it runs from any folder. Its report names the specification and the device tables that it read. It writes DIR only if DIR is new, empty, or holds the unchanged results of an earlier sizing, which it replaces. Capacitances from 1 pF to 10 nF and frequencies from 1 kHz to 100 MHz are accepted, and as in SPICE `1M` is one millihertz, while `1meg` is one megahertz. `fumsizer transient` takes C, f, chain order and design pair from the sizing in DIR, or `--cap`, `--freq` and `--pair` for any other point, sizes the switches of that point and runs the converter and its held output at f and f/2, one thread and a fixed count of cycles each.
 
 A description or option that can't be used stops the command with the file, the key and the reason, and nothing is written.
 
