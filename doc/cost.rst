@@ -32,6 +32,9 @@ the table that follows.
    * - F
      - ``fumsizer size topologies/solar_piezo.toml -o DIR`` on clean clones of commits cbd7c1a and 8feb7e2, three
        runs of each taken in turn, each with a new DIR, timed by ``/usr/bin/time``, on 2026-12-21
+   * - G
+     - ``fumsizer size topologies/solar_piezo.toml -o DIR`` on a clean clone of commit e927066, three runs, each
+       with a new DIR, timed by ``/usr/bin/time``, on 2026-12-21
 
 2 Results
 =========
@@ -119,6 +122,14 @@ is the plots with the import of matplotlib, and the rest is starting Python
 and reading the inputs. Every figure of ``sizing.json`` agrees with
 cbd7c1a within 5e-10, and ``tests/test_sizing.py`` holds the design point
 of the sizing datasheet to its fourth significant figure.
+
+At e927066 the full model is the periodic steady state of the converter, and
+run G took 14.72, 14.22 and 14.60 s, a median of 14.60 s. Each network's
+points are still solved together, but each point now takes three
+eigenproblems of the circuit for every solution, and the switch widths are
+set by a search that solves the held output at each trial scale. The
+command is 6.4 times slower than at 8feb7e2 and remains well inside a CI
+run.
 
 4 Against the budget
 =====================
