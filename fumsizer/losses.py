@@ -270,7 +270,7 @@ class FullPoint:
 
 
 def ideal_resistances(linear, capacitances, frequencies):
-    """Switch resistances a hundredth of 1 / (C f), at which every phase settles to e^-50."""
+    """Switch resistances a hundredth of 1 / (C f), through one of which C settles to e^-49.5 in a phase."""
     return np.outer(1e-2 / (np.asarray(capacitances, dtype=float) * np.asarray(frequencies, dtype=float)),
                     np.ones(len(linear.circuit.switches)))
 

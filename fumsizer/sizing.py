@@ -12,7 +12,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from fumsizer import losses, model
+from fumsizer import losses, model, periodic
 from fumsizer.cells import LEAST_PMOS_LENGTH
 from fumsizer.devices import DeviceError, file_corners
 from fumsizer.topology import block_network
@@ -76,7 +76,7 @@ class Choices:
     leakage_budget: float = 0.1e-6            # W at ff_hot
     quiescent_frequency: float = 1e6          # Hz at which the p_q row is specified
     stiff_share: float = 100                  # input capacitance over C that stands for a held port
-    dead_share: float = 0.005                 # non-overlap time over the period
+    dead_share: float = periodic.DEAD_SHARE   # non-overlap time over the period
 
 
 # ----------------------------------------------------------------------------

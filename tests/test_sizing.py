@@ -444,3 +444,36 @@ def test_prediction_of_a_row_without_a_limit_is_not_judged(design_point):
         designer.limits = held
     assert all(prediction.rows["pce"][3] is None for prediction in found)
     assert all(prediction.rows["eta_e2e"][3] is True for prediction in found)
+
+
+# ----------------------------------------------------------------------------
+# Switch scale
+# ----------------------------------------------------------------------------
+
+# The widths' rise in output impedance, found again from the sized switches
+# at ss_cold against the settled output impedance
+def test_switch_rise_found_again(design_point):
+    designer, design = design_point
+    _, linear = designer.network(design.pair, design.chain)
+    resistances = sizing.corner_resistances(design.switches, designer.tables, "ss_cold")
+    arguments = ([design.capacitance], [design.frequency])
+    slope = losses.output_resistances(linear, *arguments, [resistances])[0]
+    settled = losses.output_resistances(linear, *arguments, losses.ideal_resistances(linear, *arguments))[0]
+    assert slope / settled - 1 == pytest.approx(0.077, rel=1e-3)
+    assert design.switch_rise == pytest.approx(slope / settled - 1, rel=1e-9)
+
+
+# A rise of fifty times the settled impedance lies beyond even the least
+# widths, which are then taken
+def test_switch_rise_out_of_reach_takes_the_least_widths():
+    designer = proof_designer(capacitances=(125e-12,), frequencies=(758.1e3,), switch_rise=50.0)
+    chain = ("solar.integer", "piezo.thirds", "piezo.integer", "solar.thirds")
+    design = designer.evaluate((F(2), F(4, 3)), 125e-12, 758.1e3, chain)
+    assert all(item.width == designer.choices.least_width for item in design.switches)
+    assert design.switch_rise < 50.0
+
+
+@pytest.mark.parametrize("target", [0.0, -1e-3])
+def test_output_capacitance_without_a_target_fails(target):
+    with pytest.raises(sizing.SizingError, match="can't be held"):
+        sizing.output_capacitance(6.4e-6, 1e-6, 100e-12, (F(2), F(4, 3)), target)
