@@ -14,7 +14,7 @@ SHELL       := /bin/bash
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS    := phase_gen
+CELLS    := phase_gen ring_osc
 
 # Crossing conditions of signoff/crossings.toml, run outside CI
 CROSSING_CORNERS := ss_hot_low ff_cold_high ff_hot_low sf_typical fs_typical \
@@ -26,7 +26,7 @@ CROSSINGS := $(subst $(space),$(comma),$(strip $(CROSSING_CORNERS)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: size calibrate views signoff test crossings clean
+.PHONY: size calibrate calibrate-clock clock views signoff test crossings clean
 .SECONDEXPANSION:
 
 # ----------------------------------------------------------------------------
@@ -45,6 +45,24 @@ calibrate:
 	fumsizer calibrate --corners signoff/harvester.limits.toml --corners signoff/crossings.toml -o $(TABLES)
 
 # ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+
+CLOCK_TABLE := fumsizer/data/clock_sky130.tsv
+PHASE_TABLE := fumsizer/data/phase_sky130.tsv
+
+# The clock tables are committed; this remakes them from ngspice
+calibrate-clock:
+	fumsizer calibrate-clock --corners signoff/harvester.limits.toml -o $(CLOCK_TABLE) --phase-table $(PHASE_TABLE)
+
+# Both parameter files from the clock tables, with the report in build/clock
+clock:
+	rm -rf build/clock
+	fumsizer clock -o build/clock
+	cp build/clock/ring_osc.params.tcl cells/ring_osc/ring_osc.params.tcl
+	cp build/clock/phase_gen.params.tcl cells/phase_gen/phase_gen.params.tcl
+
+# ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
 
@@ -58,8 +76,10 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.params.tcl
 	    -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# Magic exits 0 after an error in a script, so an old GDS must not survive
 build/gds/%.gds: cells/$$*/$$*.layout.tcl cells/$$*/$$*.params.tcl magic/draw.tcl
 	@mkdir -p build/mag build/gds
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/mag/$*.log 2>&1 \
 	    || { tail -20 build/mag/$*.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/mag/$*.log; exit 1; }
@@ -76,6 +96,8 @@ crossings: views
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS) --samples 0 \
 	    | tee build/crossings/phases.txt
+	signoff sim signoff/crossings.toml osc --corner $(CROSSINGS) --samples 0 \
+	    | tee build/crossings/osc.txt
 
 test:
 	$(PYTHON) -m pytest -q

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import click
 
-from fumsizer import __version__, compare, devices, losses, model, multipliers, report, sizing, topology, transient, units
-from fumsizer.measure import phases
+from fumsizer import __version__, clock, compare, devices, losses, model, multipliers, report, sizing, topology, transient, units
+from fumsizer.measure import osc, phases
 
 
 def fail(error):
@@ -24,6 +24,7 @@ def main():
 
 
 main.add_command(phases.main, name="phases")
+main.add_command(osc.main, name="osc")
 
 
 # ----------------------------------------------------------------------------
@@ -308,3 +309,52 @@ def transient_command(description, output, earlier, capacitance, frequency, pair
     text = "\n".join(lines) + "\n"
     (Path(output) / "comparison.txt").write_text(text)
     click.echo(text, nl=False)
+
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+
+CLOCK_TABLE = Path(clock.__file__).parent / "data" / "clock_sky130.tsv"
+PHASE_TABLE = Path(clock.__file__).parent / "data" / "phase_sky130.tsv"
+
+
+@main.command(name="calibrate-clock")
+@click.option("--corners", "corner_files", multiple=True, required=True, type=click.Path(dir_okay=False),
+              help="Specification or corner file; may be given more than once.")
+@click.option("-o", "--output", required=True, type=click.Path(dir_okay=False), help="Ring oscillator table.")
+@click.option("--phase-table", required=True, type=click.Path(dir_okay=False), help="Phase generator table.")
+@click.option("--cell", "cells", multiple=True, type=click.Choice(["ring_osc", "phase_gen"]),
+              help="Calibrate only this cell; may be given twice. Default: both.")
+@click.option("--jobs", type=click.IntRange(min=1), default=None, metavar="N", help="Runs at a time.")
+def calibrate_clock_command(corner_files, output, phase_table, cells, jobs):
+    """Clock candidates at every corner, from ngspice."""
+    try:
+        clock.calibrate(corner_files, output, phase_table, jobs, progress=click.echo,
+                        cells=cells or ("ring_osc", "phase_gen"))
+    except (clock.ClockError, devices.DeviceError) as error:
+        fail(error)
+
+
+@main.command(name="clock")
+@click.option("-o", "--output", required=True, type=click.Path(file_okay=False),
+              help="New folder for both parameter files and the report.")
+@click.option("--corners", "corner_files", multiple=True, type=click.Path(dir_okay=False),
+              default=("signoff/harvester.limits.toml",), show_default=True, help="Specification or corner file.")
+@click.option("--table", default=str(CLOCK_TABLE), show_default=True, type=click.Path(dir_okay=False),
+              help="Ring oscillator table.")
+@click.option("--phase-table", default=str(PHASE_TABLE), show_default=True, type=click.Path(dir_okay=False),
+              help="Phase generator table.")
+def clock_command(output, corner_files, table, phase_table):
+    """Ring oscillator and phase generator sizes, from the clock tables."""
+    try:
+        ring, phase = clock.write_clock(output, table, phase_table, corner_files, "fumsizer clock")
+    except (clock.ClockError, devices.DeviceError) as error:
+        fail(error)
+    for prediction in ring.predictions:
+        click.echo(f"ring_osc {prediction.corner}: code 0 {prediction.frequencies_mhz[0]:.3f} MHz, code 31 "
+                   f"{prediction.frequencies_mhz[-1]:.3f} MHz, {prediction.c_switched_ff:.1f} fF at code "
+                   f"{prediction.nearest}")
+    for name, (t_nov, switched) in phase.figures.items():
+        click.echo(f"phase_gen {name}: non-overlap {t_nov:.3f} ns, {switched:.1f} fF")
+    click.echo(f"wrote {output}")

@@ -86,3 +86,20 @@ proc draw::xres {x0 y l} {
     draw::rect xpolycontact $x2 [expr {$y - 0.175}] $x3 [expr {$y + 0.175}]
     return [list $x0 $x1 $x2 $x3]
 }
+
+# ----------------------------------------------------------------------------
+# Upper metals
+# ----------------------------------------------------------------------------
+
+# Metal2 to metal3; the metal2 pad is long in x to meet via2.4a
+proc draw::via2 {x y} {
+    draw::centred via2   $x $y 0.28 0.28
+    draw::centred metal2 $x $y 0.37 0.28
+    draw::centred metal3 $x $y 0.33 0.33
+}
+
+# Local interconnect up to metal3
+proc draw::stack3 {x y} {
+    draw::stack $x $y
+    draw::via2  $x $y
+}

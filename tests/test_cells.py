@@ -7,12 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from fumsizer import clock
 from fumsizer.cells import CellError, device_lengths, read_parameters, short_pmos, shortest_pmos
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 PHASE_GEN = ROOT / "cells" / "phase_gen" / "phase_gen.sch"
-
+PHASE_GEN_DEVICES = 24
 
 PARAMETERS = ROOT / "cells" / "phase_gen" / "phase_gen.params.tcl"
 
@@ -36,7 +37,15 @@ def with_pmos_length(folder, length):
 
 def test_phase_gen_pmos_at_least_quarter_micron():
     devices = lengths(PARAMETERS)
-    assert len(devices) == 32
+    assert len(devices) == PHASE_GEN_DEVICES
+    assert short_pmos(devices) == []
+
+
+def test_ring_osc_pmos_at_least_quarter_micron():
+    folder = ROOT / "cells" / "ring_osc"
+    devices = device_lengths(folder / "ring_osc.sch", read_parameters(folder / "ring_osc.params.tcl"))
+    drawn = sum(line.startswith("X") for line in clock.ring_netlist(clock.RingSizes()).splitlines())
+    assert len(devices) == drawn
     assert short_pmos(devices) == []
 
 

@@ -6,6 +6,13 @@ source magic/draw.tcl
 source cells/phase_gen/phase_gen.params.tcl
 array set p [array get phase_gen]
 
+set segments $p(delay_segments)
+if {$segments != int($segments) || $segments < 2 || int($segments) % 2 != 0} {
+    puts stderr "phase_gen: delay_segments must be an even count of 2 or more, got $segments"
+    exit 1
+}
+set segments [expr {int($segments)}]
+
 file mkdir build/mag build/gds
 cd build/mag
 
@@ -20,286 +27,325 @@ box 0 0 0 0
 # Row geometry
 # ----------------------------------------------------------------------------
 
-# Rails and taps, bottom to top
-set vss_bottom      0.00
-set vss_top         0.48
-set n_bottom        0.80
-set track_pitch     0.46
-set p_bottom_gap    0.50
-set rail_height     0.48
+# Each path is one row, drawn here with its NMOS at the bottom. Path A is
+# mirrored above path B so that the two rows share the VDD rail and the well.
+set vss_top     0.48
+set n_bottom    0.80
+set n_top       [expr {$n_bottom + max($p(logic_n_w), $p(driver_n_w))}]
 
-# Largest device widths set the regions
-set n_top_max   [expr {$n_bottom + max($p(driver_n_w), $p(logic_n_w), $p(receiver_w))}]
-set local_slot  [expr {$n_top_max + 0.45}]
-set track_first [expr {$local_slot + $track_pitch}]
-set tracks      5
-set middle_top  [expr {$track_first + ($tracks - 1) * $track_pitch + 0.30}]
-set p_bottom    [expr {$middle_top + $p_bottom_gap}]
-set p_top_max   [expr {$p_bottom + max($p(driver_p_w), $p(nor_p_w), $p(logic_p_w), $p(receiver_w))}]
-set vdd_bottom  [expr {$p_top_max + 0.40}]
-set vdd_top     [expr {$vdd_bottom + $rail_height}]
+# Two gate-contact levels between the diffusions. The first driver's two
+# gates and the NOR's staggered inputs need both; li to li sets the gaps.
+set y_low       [expr {$n_top + 0.355}]
+set y_high      [expr {$y_low + 0.55}]
+set p_bottom    [expr {$y_high + 0.355}]
+set p_top       [expr {$p_bottom + max($p(logic_p_w), $p(nor_p_w), $p(driver_p_w))}]
+set vdd_bottom  [expr {$p_top + 0.40}]
+set vdd_top     [expr {$vdd_bottom + 0.48}]
+set axis        [expr {($vdd_bottom + $vdd_top) / 2.0}]
+set logic_top   [expr {2.0 * $axis}]
 
-proc track {k} {
-    global track_first track_pitch
-    return [expr {$track_first + $k * $track_pitch}]
+# ----------------------------------------------------------------------------
+# Local frame
+# ----------------------------------------------------------------------------
+
+# Global x = ox + sx * x and global y = oy + sy * y
+proc frame {sx ox sy oy} {
+    global frame_sx frame_ox frame_sy frame_oy
+    lassign [list $sx $ox $sy $oy] frame_sx frame_ox frame_sy frame_oy
+}
+
+proc gx {x} {
+    global frame_sx frame_ox
+    return [expr {$frame_ox + $frame_sx * $x}]
+}
+
+proc gy {y} {
+    global frame_sy frame_oy
+    return [expr {$frame_oy + $frame_sy * $y}]
+}
+
+proc r {layer x1 y1 x2 y2} {
+    draw::rect $layer [gx $x1] [gy $y1] [gx $x2] [gy $y2]
+}
+
+# Centred shapes are the same in every mirror, so only the centre moves
+proc at {what x y} {
+    draw::$what [gx $x] [gy $y]
+}
+
+proc contact_column {type x y w} {
+    set contact [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    r $contact [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $w - 0.06}]
+    r locali   [expr {$x - 0.085}] [expr {$y - 0.02}] [expr {$x + 0.085}] [expr {$y + $w + 0.02}]
+}
+
+proc pad {x y} {
+    r poly     [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    r polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    r locali   [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# Horizontal li at a contact level, as tall as a pad so that it leaves no notch
+proc jumper {x1 x2 y} {
+    r locali [expr {min($x1, $x2) - 0.085}] [expr {$y - 0.165}] [expr {max($x1, $x2) + 0.085}] [expr {$y + 0.165}]
 }
 
 # ----------------------------------------------------------------------------
 # Columns
 # ----------------------------------------------------------------------------
 
-# A column is one gate line crossing an NMOS at the bottom and a PMOS at the
-# top. Contacts sit at the edge distance from the gate centre, the source on
-# the left and the drain on the right.
-proc edge {l} {
-    return [expr {max($l, 0.25) / 2.0 + 0.145}]
+# Contacts sit at the edge distance from the gate centre, the source on the
+# left and the drain on the right; the diffusion ends 0.145 um beyond them.
+proc edge {nl pl} {
+    return [expr {max($nl, $pl) / 2.0 + 0.145}]
 }
 
-proc half_width {l} {
-    return [expr {[edge $l] + 0.145}]
+proc half_width {nl pl} {
+    return [expr {[edge $nl $pl] + 0.145}]
 }
 
-# Gate line from the NMOS to the PMOS, with a poly pad to the left at height y
-proc gate_line {x nl nw pl pw} {
-    global n_bottom p_bottom
-    set ny [expr {$n_bottom + $nw}]
-    set py $p_bottom
-    draw::rect nmos [expr {$x - $nl / 2.0}] $n_bottom [expr {$x + $nl / 2.0}] $ny
-    draw::rect pmos [expr {$x - $pl / 2.0}] $py [expr {$x + $pl / 2.0}] [expr {$py + $pw}]
-    draw::rect poly [expr {$x - $nl / 2.0}] [expr {$n_bottom - 0.13}] [expr {$x + $nl / 2.0}] $n_bottom
-    draw::rect poly [expr {$x - $pl / 2.0}] [expr {$py + $pw}] [expr {$x + $pl / 2.0}] [expr {$py + $pw + 0.13}]
-    set wide [expr {max($nl, $pl)}]
-    draw::rect poly [expr {$x - $nl / 2.0}] $ny [expr {$x + $nl / 2.0}] [expr {$ny + 0.10}]
-    draw::rect poly [expr {$x - $wide / 2.0}] [expr {$ny + 0.10}] [expr {$x + $wide / 2.0}] $py
-}
-
-proc gate_pad {x l y} {
-    set pad_x [expr {$x - [edge $l]}]
-    draw::polycontact $pad_x $y
-    draw::rect poly [expr {$pad_x}] [expr {$y - 0.165}] $x [expr {$y + 0.165}]
-    return $pad_x
-}
-
-# Diffusion of one device with contacts on both sides; l sets the contact
-# distance and gate the drawn channel length
-proc device_diffusion {type x l gate y w} {
-    set h [half_width $l]
-    set layer [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    draw::rect $layer [expr {$x - $h}] $y [expr {$x - $gate / 2.0}] [expr {$y + $w}]
-    draw::rect $layer [expr {$x + $gate / 2.0}] $y [expr {$x + $h}] [expr {$y + $w}]
-    draw::diffcontact $type [expr {$x - [edge $l]}] $y $w
-    draw::diffcontact $type [expr {$x + [edge $l]}] $y $w
-}
-
-# Source strap of a contact to its rail
 proc strap_to_vss {x} {
     global n_bottom vss_top
-    draw::rect locali [expr {$x - 0.085}] [expr {$vss_top - 0.10}] [expr {$x + 0.085}] [expr {$n_bottom + 0.1}]
+    r locali [expr {$x - 0.085}] [expr {$vss_top - 0.10}] [expr {$x + 0.085}] [expr {$n_bottom + 0.1}]
 }
 
 proc strap_to_vdd {x top} {
     global vdd_bottom
-    draw::rect locali [expr {$x - 0.085}] [expr {$top - 0.1}] [expr {$x + 0.085}] [expr {$vdd_bottom + 0.10}]
+    r locali [expr {$x - 0.085}] [expr {$top - 0.1}] [expr {$x + 0.085}] [expr {$vdd_bottom + 0.10}]
 }
 
-# Drain line from the NMOS contact up to the PMOS contact
-proc drain_line {x} {
-    global n_bottom p_bottom
-    draw::rect locali [expr {$x - 0.085}] [expr {$n_bottom + 0.1}] [expr {$x + 0.085}] [expr {$p_bottom + 0.1}]
-}
-
-# Inverter column; returns the gate pad x and the drain x
-proc inverter {x nw nl pw pl pad_y} {
-    global n_bottom p_bottom
-    gate_line $x $nl $nw $pl $pw
-    device_diffusion n $x [expr {max($nl, $pl)}] $nl $n_bottom $nw
-    device_diffusion p $x [expr {max($nl, $pl)}] $pl $p_bottom $pw
-    set e [edge [expr {max($nl, $pl)}]]
+proc nmos_device {x w l e} {
+    global n_bottom
+    set h [expr {$e + 0.145}]
+    r ndiff [expr {$x - $h}] $n_bottom [expr {$x - $l / 2.0}] [expr {$n_bottom + $w}]
+    r nmos  [expr {$x - $l / 2.0}] $n_bottom [expr {$x + $l / 2.0}] [expr {$n_bottom + $w}]
+    r ndiff [expr {$x + $l / 2.0}] $n_bottom [expr {$x + $h}] [expr {$n_bottom + $w}]
+    r poly  [expr {$x - $l / 2.0}] [expr {$n_bottom - 0.13}] [expr {$x + $l / 2.0}] $n_bottom
+    contact_column n [expr {$x - $e}] $n_bottom $w
+    contact_column n [expr {$x + $e}] $n_bottom $w
     strap_to_vss [expr {$x - $e}]
-    strap_to_vdd [expr {$x - $e}] [expr {$p_bottom + $pw}]
-    drain_line [expr {$x + $e}]
-    set pad [gate_pad $x [expr {max($nl, $pl)}] $pad_y]
-    return [list $pad [expr {$x + $e}]]
 }
 
-# Horizontal li jumper in the middle from a drain line to the next gate pad
-proc jumper {x1 x2 y} {
-    draw::rect locali [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+proc pmos_device {x w l e} {
+    global p_bottom
+    set h [expr {$e + 0.145}]
+    r pdiff [expr {$x - $h}] $p_bottom [expr {$x - $l / 2.0}] [expr {$p_bottom + $w}]
+    r pmos  [expr {$x - $l / 2.0}] $p_bottom [expr {$x + $l / 2.0}] [expr {$p_bottom + $w}]
+    r pdiff [expr {$x + $l / 2.0}] $p_bottom [expr {$x + $h}] [expr {$p_bottom + $w}]
+    r poly  [expr {$x - $l / 2.0}] [expr {$p_bottom + $w}] [expr {$x + $l / 2.0}] [expr {$p_bottom + $w + 0.13}]
+    contact_column p [expr {$x - $e}] $p_bottom $w
+    contact_column p [expr {$x + $e}] $p_bottom $w
+    strap_to_vdd [expr {$x - $e}] [expr {$p_bottom + $w}]
 }
 
-# ----------------------------------------------------------------------------
-# Column positions
-# ----------------------------------------------------------------------------
-
-set pitch       1.10
-set ln          $p(n_l)
-set lp          $p(p_l)
-set lr          $p(receiver_l)
-set step_rx     [expr {[half_width $lp] + 0.27 + [half_width $lr]}]
-
-set x 0.90
-set column(clock)  $x ; set x [expr {$x + $pitch}]
-set column(enable) $x ; set x [expr {$x + $pitch + 0.20}]
-foreach side {a b} {
-    set column($side.nor1) $x ; set x [expr {$x + $pitch}]
-    set column($side.nor2) $x ; set x [expr {$x + $pitch}]
-    set column($side.nor3) $x ; set x [expr {$x + $pitch}]
-    set column($side.delay) $x ; set x [expr {$x + $step_rx}]
-    set column($side.receiver) $x ; set x [expr {$x + $step_rx}]
-    set column($side.driver1) $x ; set x [expr {$x + $pitch}]
-    set column($side.driver2) $x ; set x [expr {$x + $pitch + 0.20}]
+# Inverter with one gate; its pad sits on the source side at level y.
+# With split drains the NMOS and PMOS drains stay apart.
+proc inverter {x nw nl pw pl y {drains joined}} {
+    global n_bottom p_bottom
+    set e [edge $nl $pl]
+    nmos_device $x $nw $nl $e
+    pmos_device $x $pw $pl $e
+    set wide [expr {max($nl, $pl)}]
+    set n_end [expr {$n_bottom + $nw}]
+    r poly [expr {$x - $nl / 2.0}] $n_end [expr {$x + $nl / 2.0}] [expr {$n_end + 0.10}]
+    r poly [expr {$x - $wide / 2.0}] [expr {$n_end + 0.10}] [expr {$x + $wide / 2.0}] $p_bottom
+    r poly [expr {$x - $e}] [expr {$y - 0.165}] $x [expr {$y + 0.165}]
+    pad [expr {$x - $e}] $y
+    if {$drains eq "joined"} {
+        r locali [expr {$x + $e - 0.085}] [expr {$n_bottom + 0.1}] [expr {$x + $e + 0.085}] [expr {$p_bottom + 0.1}]
+    }
+    return [list [expr {$x - $e}] [expr {$x + $e}]]
 }
-set logic_right $x
 
-# Tracks: 0 clock, 1 enable-bar, 2 phase 2, 3 clock-bar, 4 phase-1-bar
-set t_clock   [track 0]
-set t_enb     [track 1]
-set t_ph2     [track 2]
-set t_clkb    [track 3]
-set t_ph1b    [track 4]
-set t_en      [track 2]
-set t_ph1     [track 3]
-set t_ph2b    [track 0]
+# Inverter with its NMOS gate contacted at the low level and its PMOS gate
+# at the high level, both on the source side
+proc split_inverter {x nw nl pw pl} {
+    global n_bottom p_bottom y_low y_high
+    set e [edge $nl $pl]
+    nmos_device $x $nw $nl $e
+    pmos_device $x $pw $pl $e
+    r poly [expr {$x - $nl / 2.0}] [expr {$n_bottom + $nw}] [expr {$x + $nl / 2.0}] [expr {$y_low + 0.165}]
+    r poly [expr {$x - $e}] [expr {$y_low - 0.165}] $x [expr {$y_low + 0.165}]
+    r poly [expr {$x - $pl / 2.0}] [expr {$y_high - 0.165}] [expr {$x + $pl / 2.0}] $p_bottom
+    r poly [expr {$x - $e}] [expr {$y_high - 0.165}] $x [expr {$y_high + 0.165}]
+    pad [expr {$x - $e}] $y_low
+    pad [expr {$x - $e}] $y_high
+    r locali [expr {$x + $e - 0.085}] [expr {$n_bottom + 0.1}] [expr {$x + $e + 0.085}] [expr {$p_bottom + 0.1}]
+    return [list [expr {$x - $e}] [expr {$x + $e}]]
+}
 
-# ----------------------------------------------------------------------------
-# Input inverters
-# ----------------------------------------------------------------------------
+# Three-input NOR: parallel NMOS on one diffusion, drains joined on metal1,
+# and the PMOS stack on one diffusion from VDD at the left to the output.
+# The two outputs stay apart; the delay resistor joins them. Gate g1 is
+# contacted at the low level, g2 at the high level, g3 at the low. The
+# first PMOS is first_l long and grows to the left of its NMOS.
+proc nor3 {x1 pitch nw pw nl pl first_l out_edge} {
+    global n_bottom p_bottom y_low y_high
+    set e  [edge $nl $pl]
+    set xs [list $x1 [expr {$x1 + $pitch}] [expr {$x1 + 2 * $pitch}]]
+    set x3 [lindex $xs 2]
+    set n_left    [expr {$x1 - $e - 0.145}]
+    set vdd_left  [expr {$x1 + $pl / 2.0 - $first_l - 0.145}]
+    set p_left    [expr {$vdd_left - 0.145}]
+    set right     [expr {$x3 + $out_edge + 0.145}]
 
-lassign [inverter $column(clock) $p(logic_n_w) $ln $p(logic_p_w) $lp $t_clock] clock_pad clkb_drain
-draw::stack $clock_pad $t_clock
-draw::stack $clkb_drain $t_clkb
-lassign [inverter $column(enable) $p(logic_n_w) $ln $p(logic_p_w) $lp $t_en] enable_pad enb_drain
-draw::stack $enable_pad $t_en
-draw::stack $enb_drain $t_enb
-
-# ----------------------------------------------------------------------------
-# Two paths
-# ----------------------------------------------------------------------------
-
-# NOR of enable-bar, the other phase and the clock (clock-bar on path a),
-# then the delay inverter, the resistor, the receiver and two drivers
-set vertical_x {}
-foreach side {a b} feedback {ph2 ph1} clock {clkb clock} phase {ph1 ph2} {
-    set x1 $column($side.nor1)
-    set x2 $column($side.nor2)
-    set x3 $column($side.nor3)
-    set e  [edge $lp]
-    set nw $p(logic_n_w)
-    set pw $p(nor_p_w)
-
-    # NOR pull-downs, each its own island
-    foreach x [list $x1 $x2 $x3] {
-        gate_line $x $ln $nw $lp $pw
-        device_diffusion n $x $lp $ln $n_bottom $nw
-        strap_to_vss [expr {$x - $e}]
+    # Diffusions and channels
+    r ndiff $n_left $n_bottom $right [expr {$n_bottom + $nw}]
+    r pdiff $p_left $p_bottom $right [expr {$p_bottom + $pw}]
+    foreach x $xs l [list $first_l $pl $pl] {
+        set p1 [expr {$x + $pl / 2.0 - $l}]
+        set p2 [expr {$x + $pl / 2.0}]
+        r nmos [expr {$x - $nl / 2.0}] $n_bottom [expr {$x + $nl / 2.0}] [expr {$n_bottom + $nw}]
+        r pmos $p1 $p_bottom $p2 [expr {$p_bottom + $pw}]
+        r poly [expr {$x - $nl / 2.0}] [expr {$n_bottom - 0.13}] [expr {$x + $nl / 2.0}] $n_bottom
+        r poly [expr {$x - $nl / 2.0}] [expr {$n_bottom + $nw}] [expr {$x + $nl / 2.0}] [expr {$p_bottom - 0.13}]
+        r poly $p1 [expr {$p_bottom - 0.13}] $p2 $p_bottom
+        r poly $p1 [expr {$p_bottom + $pw}] $p2 [expr {$p_bottom + $pw + 0.13}]
     }
 
-    # Pull-down drains joined on metal1 inside the NMOS row
+    # Pads, staggered so that neighbouring pads keep poly spacing; the
+    # middle line is filled from its pad to the PMOS to leave no notch
+    foreach x $xs y [list $y_low $y_high $y_low] {
+        pad $x $y
+    }
+    set x2 [lindex $xs 1]
+    r poly [expr {$x2 - 0.135}] $y_high [expr {$x2 + 0.135}] [expr {$p_bottom - 0.13}]
+
+    # NMOS contacts: VSS, output, VSS, output
+    set mid12 [expr {$x1 + $pitch / 2.0}]
+    set mid23 [expr {$x1 + 1.5 * $pitch}]
+    set out   [expr {$x3 + $out_edge}]
+    foreach x [list [expr {$x1 - $e}] $mid12 $mid23 $out] {
+        contact_column n $x $n_bottom $nw
+    }
+    strap_to_vss [expr {$x1 - $e}]
+    strap_to_vss $mid23
     set y_bus [expr {$n_bottom + $nw / 2.0}]
-    foreach x [list $x1 $x2 $x3] {
-        draw::mcon [expr {$x + $e}] $y_bus
+    at mcon $mid12 $y_bus
+    at mcon $out $y_bus
+    r metal1 [expr {$mid12 - 0.14}] [expr {$y_bus - 0.16}] [expr {$out + 0.14}] [expr {$y_bus + 0.16}]
+
+    # PMOS contacts at the ends of the stack
+    contact_column p $vdd_left $p_bottom $pw
+    contact_column p $out $p_bottom $pw
+    strap_to_vdd $vdd_left [expr {$p_bottom + $pw}]
+    return [list {*}$xs $out]
+}
+
+# ----------------------------------------------------------------------------
+# Column positions along a row
+# ----------------------------------------------------------------------------
+
+set ln $p(n_l)
+set lp $p(p_l)
+set gap_diff 0.27
+
+set e_logic    [edge $ln $lp]
+set h_logic    [half_width $ln $lp]
+
+# NOR pitch: poly spacing in the stack, contacts between the NMOS gates,
+# and a neighbour's pad beside each gate line
+set nor_pitch  [expr {max($lp + 0.21, $ln + 0.35, $lp / 2.0 + 0.375)}]
+set nor_out    [expr {max($e_logic, 0.345)}]
+
+# A channel at each end carries the clock and enable-bar between the rows,
+# clear of the phase nets. The NOR's long first PMOS reaches
+# nor_enb_l - lp / 2 + 0.29 um to the left of g1.
+set channel     0.60
+set x(input)    [expr {$channel + $h_logic + 0.30}]
+set x(g1)       [expr {$x(input) + $h_logic + $gap_diff + ($p(nor_enb_l) - $lp / 2.0 + 0.29)}]
+set x(g3)       [expr {$x(g1) + 2 * $nor_pitch}]
+set x(nor_out)  [expr {$x(g3) + $nor_out}]
+
+# Room between the NOR outputs and the first driver for the two resistor
+# ends, whose metal2 lines must clear each other's pads
+set x(driver1)  [expr {$x(nor_out) + 0.86 + $e_logic}]
+set x(driver2)  [expr {$x(driver1) + 2 * $h_logic + $gap_diff}]
+set x(end)      [expr {$x(driver2) + $h_logic}]
+
+# Resistor ends: the pull-down output on the NMOS drains' metal1, the
+# pull-up output on its jog to the first driver
+set x(pulldown) [expr {$x(nor_out) + 0.20}]
+set x(pullup)   [expr {$x(pulldown) + 0.50}]
+
+# Path B is path A turned end for end and slid along, so that each row's
+# second driver sits over or under the other row's second NOR input
+set mirror_x    [expr {$x(g1) + $nor_pitch + $x(driver2) + $e_logic}]
+set logic_right $mirror_x
+
+# ----------------------------------------------------------------------------
+# One path
+# ----------------------------------------------------------------------------
+
+# Input inverter, NOR and two drivers. Returns the global positions that the
+# routing needs.
+proc path {side} {
+    global p x ln lp nor_pitch nor_out e_logic y_low y_high p_bottom n_bottom
+    set nw $p(logic_n_w)
+    set pw $p(logic_p_w)
+
+    # Input inverter: CLK on path A, EN on path B
+    lassign [inverter $x(input) $nw $ln $pw $lp $y_low] input_pad input_drain
+
+    # NOR: g1 ENB, g2 the other phase, g3 the clock
+    lassign [nor3 $x(g1) $nor_pitch $nw $p(nor_p_w) $ln $lp $p(nor_enb_l) $nor_out] g1 g2 g3 out
+    if {$side eq "a"} {
+        # Clock-bar on metal1 over the PMOS stack, down to g3
+        set y_m1 [expr {$p_bottom + $p(logic_p_w) / 2.0}]
+        at mcon $input_drain $y_m1
+        at mcon $g3 $y_low
+        r metal1 [expr {$input_drain - 0.10}] [expr {$y_m1 - 0.10}] [expr {$g3 + 0.10}] [expr {$y_m1 + 0.10}]
+        r metal1 [expr {$g3 - 0.10}] $y_low [expr {$g3 + 0.10}] $y_m1
+    } else {
+        jumper $input_drain $g1 $y_low
     }
-    draw::rect metal1 [expr {$x1 + $e - 0.14}] [expr {$y_bus - 0.16}] [expr {$x3 + $e + 0.14}] [expr {$y_bus + 0.16}]
 
-    # Pull-up stack on one diffusion
-    draw::rect pdiff [expr {$x1 - [half_width $lp]}] $p_bottom [expr {$x3 + [half_width $lp]}] [expr {$p_bottom + $pw}]
-    draw::diffcontact p [expr {$x1 - $e}] $p_bottom $pw
-    draw::diffcontact p [expr {$x3 + $e}] $p_bottom $pw
-    strap_to_vdd [expr {$x1 - $e}] [expr {$p_bottom + $pw}]
-    drain_line [expr {$x3 + $e}]
+    # First driver. Its NMOS gate takes the pull-down output at the low
+    # level and its PMOS gate the pull-up output at the high level.
+    lassign [split_inverter $x(driver1) $p(driver_n_w) $ln $p(driver_p_w) $lp] driver1_pad driver1_drain
+    r locali [expr {$out - 0.085}] [expr {$n_bottom + 0.1}] [expr {$out + 0.085}] $y_low
+    r locali [expr {$out - 0.085}] $y_high [expr {$out + 0.085}] [expr {$p_bottom + 0.1}]
+    jumper $out $driver1_pad $y_low
+    jumper $out $driver1_pad $y_high
+    set y_bus [expr {$n_bottom + $nw / 2.0}]
+    r metal1 $out [expr {$y_bus - 0.16}] [expr {$x(pulldown) + 0.14}] [expr {$y_bus + 0.16}]
+    at via1 $x(pulldown) $y_bus
+    at stack $x(pullup) $y_high
 
-    # NOR inputs
-    set pad1 [gate_pad $x1 $lp $t_enb]
-    draw::stack $pad1 $t_enb
-    set pad2 [gate_pad $x2 $lp [set t_$feedback]]
-    draw::stack $pad2 [set t_$feedback]
-    set pad3 [gate_pad $x3 $lp [set t_$clock]]
-    draw::stack $pad3 [set t_$clock]
-    set nor_out [expr {$x3 + $e}]
+    # Second driver
+    lassign [inverter $x(driver2) $p(driver_n_w) $ln $p(driver_p_w) $lp $y_high] driver2_pad driver2_drain
+    jumper $driver1_drain $driver2_pad $y_high
+    at mcon $driver1_drain $y_low
+    at stack $driver2_drain $y_high
 
-    # Delay inverter
-    lassign [inverter $column($side.delay) $p(logic_n_w) $ln $p(logic_p_w) $lp $local_slot] delay_pad delay_drain
-    jumper $nor_out $delay_pad $local_slot
-    draw::stack $delay_drain $local_slot
+    # Inputs reached from metal2 or metal3
+    at stack $g2 $y_high
+    if {$side eq "a"} {
+        at stack3 $input_pad $y_low
+        at stack3 $g1 $y_low
+    } else {
+        at stack $input_pad $y_low
+        at stack3 $input_drain $y_high
+        at stack3 $g3 $y_low
+    }
 
-    # Receiver after the resistor
-    lassign [inverter $column($side.receiver) $p(receiver_w) $lr $p(receiver_w) $lr $local_slot] receiver_pad receiver_drain
-    draw::stack $receiver_pad $local_slot
-
-    # Drivers
-    lassign [inverter $column($side.driver1) $p(driver_n_w) $ln $p(driver_p_w) $lp $local_slot] driver1_pad driver1_drain
-    jumper $receiver_drain $driver1_pad $local_slot
-    lassign [inverter $column($side.driver2) $p(driver_n_w) $ln $p(driver_p_w) $lp $local_slot] driver2_pad driver2_drain
-    jumper $driver1_drain $driver2_pad $local_slot
-    draw::stack $driver1_drain [set t_${phase}b]
-    draw::stack $driver2_drain [set t_$phase]
-
-    lappend vertical_x $delay_drain $receiver_pad
+    return [dict create \
+        input    [list [gx $input_pad] [gy $y_low]] \
+        enb      [list [gx $input_drain] [gy $y_high]] \
+        g1       [list [gx $g1] [gy $y_low]] \
+        g2       [list [gx $g2] [gy $y_high]] \
+        g3       [list [gx $g3] [gy $y_low]] \
+        pulldown [list [gx $x(pulldown)] [gy $y_bus]] \
+        pullup  [list [gx $x(pullup)] [gy $y_high]] \
+        comp     [list [gx $driver1_drain] [gy $y_low]] \
+        phase    [list [gx $driver2_drain] [gy $y_high]]]
 }
 
-# ----------------------------------------------------------------------------
-# Horizontal tracks on metal2
-# ----------------------------------------------------------------------------
-
-proc track_wire {y x1 x2} {
-    draw::rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.13}] [expr {$x2 + 0.16}] [expr {$y + 0.13}]
-}
-
-set left  0.20
-set right [expr {$logic_right + 0.20}]
-set e [edge $lp]
-
-track_wire $t_clock $left $column(b.nor3)
-track_wire $t_en    $left [expr {$column(enable) - $e}]
-track_wire $t_clkb  [expr {$column(clock) + $e}] [expr {$column(a.nor3) - $e}]
-track_wire $t_enb   [expr {$column(enable) + $e}] [expr {$column(b.nor1) - $e}]
-track_wire $t_ph2   [expr {$column(a.nor2) - $e}] $right
-track_wire $t_ph1   [expr {$column(a.driver2) + $e}] $right
-track_wire $t_ph1b  [expr {$column(a.driver1) + $e}] $right
-track_wire $t_ph2b  [expr {$column(b.driver1) + $e}] $right
-
-# ----------------------------------------------------------------------------
-# Resistors below the row
-# ----------------------------------------------------------------------------
-
-# Four m1 channel rows under the VSS rail carry the resistor ends to the left,
-# where short m2 drops reach the contact heads.
-set channel_top  -0.55
-set row_top      -2.95
-set row_pitch     1.00
-set resistor_x    0.40
-set drop_x        {0.75 1.25 1.75 2.25}
-set resistor_rows {}
-
-foreach k {0 1 2 3} {
-    lappend resistor_rows [expr {$row_top - $k * $row_pitch}]
-}
-set heads {}
-foreach y $resistor_rows {
-    lappend heads [draw::xres $resistor_x $y $p(delay_l)]
-}
-set width [expr {max($right + 0.30, [lindex [lindex $heads 0] 3] + 0.40)}]
-
-# Series joints at the right-hand heads
-foreach pair {{0 1} {2 3}} {
-    lassign $pair upper lower
-    set x [expr {[lindex [lindex $heads $upper] 2] + 1.0}]
-    draw::rect locali [expr {$x - 0.085}] [expr {[lindex $resistor_rows $lower] - 0.15}] \
-                      [expr {$x + 0.085}] [expr {[lindex $resistor_rows $upper] + 0.15}]
-}
-
-# Ends: delay drain to the top of each pair, the bottom of each pair to the receiver
-foreach k {0 1 2 3} logic_x $vertical_x {
-    set y_channel [expr {$channel_top - $k * 0.46}]
-    set y_row     [lindex $resistor_rows $k]
-    set x_drop    [lindex $drop_x $k]
-    draw::rect metal2 [expr {$logic_x - 0.16}] [expr {$y_channel - 0.13}] [expr {$logic_x + 0.16}] $local_slot
-    draw::via1 $logic_x $y_channel
-    draw::rect metal1 [expr {$x_drop - 0.14}] [expr {$y_channel - 0.16}] [expr {$logic_x + 0.14}] [expr {$y_channel + 0.16}]
-    draw::via1 $x_drop $y_channel
-    draw::rect metal2 [expr {$x_drop - 0.16}] $y_row [expr {$x_drop + 0.16}] $y_channel
-    draw::stack $x_drop $y_row
-}
+frame  1 0.0 -1 $logic_top
+set a [path a]
+frame -1 $mirror_x 1 0.0
+set b [path b]
+frame  1 0.0 1 0.0
 
 # ----------------------------------------------------------------------------
 # Rails, taps and well
@@ -313,9 +359,98 @@ proc rail {bottom top width tap contact} {
     draw::rect viali 0.40 [expr {$bottom + 0.155}] [expr {$width - 0.40}] [expr {$top - 0.155}]
 }
 
-rail $vss_bottom $vss_top $width psubdiff psubdiffcont
-rail $vdd_bottom $vdd_top $width nsubdiff nsubdiffcont
-draw::rect nwell 0 [expr {$p_bottom - 0.35}] $width [expr {$vdd_top + 0.20}]
+rail 0.0 $vss_top $logic_right psubdiff psubdiffcont
+rail [expr {$logic_top - $vss_top}] $logic_top $logic_right psubdiff psubdiffcont
+rail $vdd_bottom $vdd_top $logic_right nsubdiff nsubdiffcont
+draw::rect nwell 0 [expr {$p_bottom - 0.35}] $logic_right [expr {$logic_top - $p_bottom + 0.35}]
+
+# The two VSS rails joined on metal2 in the left-hand channel
+set x_strap 0.30
+draw::via1 $x_strap [expr {$vss_top / 2.0}]
+draw::via1 $x_strap [expr {$logic_top - $vss_top / 2.0}]
+draw::rect metal2 [expr {$x_strap - 0.13}] [expr {$vss_top / 2.0}] [expr {$x_strap + 0.13}] [expr {$logic_top - $vss_top / 2.0}]
+
+# ----------------------------------------------------------------------------
+# Routing between the rows
+# ----------------------------------------------------------------------------
+
+proc m2_path {args} {
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} { break }
+        draw::rect metal2 [expr {min($x1, $x2) - 0.10}] [expr {min($y1, $y2) - 0.10}] \
+                          [expr {max($x1, $x2) + 0.10}] [expr {max($y1, $y2) + 0.10}]
+    }
+}
+
+proc m3_path {args} {
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} { break }
+        draw::rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+                          [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
+    }
+}
+
+# Each phase straight up or down to the other row's second NOR input
+foreach from [list $b $a] to [list $a $b] {
+    lassign [dict get $from phase] xp yp
+    lassign [dict get $to g2] xg yg
+    m2_path $xp $yp $xg $yg
+}
+
+# Clock and enable-bar on metal3 in the end channels and over the outer VSS
+# rails, where they cross the phase nets nowhere
+set x_channel_left  [expr {$channel / 2.0}]
+set x_channel_right [expr {$logic_right - $channel / 2.0}]
+set y_bottom    [expr {$vss_top / 2.0}]
+set y_top       [expr {$logic_top - $vss_top / 2.0}]
+lassign [dict get $a input] x1 y1
+lassign [dict get $b g3] x2 y2
+m3_path $x1 $y1 $x_channel_left $y1 $x_channel_left $y_bottom $x2 $y_bottom $x2 $y2
+lassign [dict get $b enb] x1 y1
+lassign [dict get $a g1] x2 y2
+m3_path $x1 $y1 $x_channel_right $y1 $x_channel_right $y_top $x2 $y_top $x2 $y2
+
+# ----------------------------------------------------------------------------
+# Delay resistors
+# ----------------------------------------------------------------------------
+
+# Each path's segments lie in rows beyond its VSS rail, joined end to end
+# in a serpentine whose two ends both land at the left-hand heads, under the
+# jogs they connect to.
+set row_gap    0.60
+set row_pitch  1.00
+set head       2.16
+set body       [expr {$p(delay_l) - 0.16}]
+set resistor_right 0.0
+
+foreach info [list $a $b] direction {1 -1} base [list $logic_top 0.0] {
+    lassign [dict get $info pulldown] x_down y_down
+    lassign [dict get $info pullup] x_up y_up
+    set x_start [expr {min($x_down, $x_up) - 0.40}]
+    set rows {}
+    for {set k 0} {$k < $segments} {incr k} {
+        set y [expr {$base + $direction * ($row_gap + $k * $row_pitch)}]
+        lappend rows $y
+        draw::xres $x_start $y $p(delay_l)
+    }
+    set x_joint_left  [expr {$x_start + 1.80}]
+    set x_joint_right [expr {$x_start + $head + $body + 1.0}]
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set x_joint [expr {$k % 2 == 0 ? $x_joint_right : $x_joint_left}]
+        draw::rect locali [expr {$x_joint - 0.085}] [expr {[lindex $rows $k] - 0.15 * $direction}] \
+                          [expr {$x_joint + 0.085}] [expr {[lindex $rows [expr {$k + 1}]] + 0.15 * $direction}]
+    }
+    # The pull-down output, whose rise the first driver waits for, takes the
+    # far row: capacitance on it adds delay, on the pull-up output it only
+    # slows the turn-off
+    set y_first [lindex $rows 0]
+    set y_last  [lindex $rows end]
+    draw::stack $x_up $y_first
+    draw::stack $x_down $y_last
+    m2_path $x_up $y_up $x_up $y_first
+    m2_path $x_down $y_down $x_down $y_last
+    set resistor_right [expr {max($resistor_right, $x_start + 2 * $head + $body)}]
+}
 
 # ----------------------------------------------------------------------------
 # Ports
@@ -327,23 +462,29 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-set x_in  [expr {$left - 0.16}]
-set x_out [expr {$right + 0.16}]
-pin CLK  metal2 $x_in [expr {$t_clock - 0.13}] [expr {$x_in + 0.32}] [expr {$t_clock + 0.13}] 1
-pin EN   metal2 $x_in [expr {$t_en - 0.13}]    [expr {$x_in + 0.32}] [expr {$t_en + 0.13}]    2
-pin PH1  metal2 [expr {$x_out - 0.32}] [expr {$t_ph1 - 0.13}]  $x_out [expr {$t_ph1 + 0.13}]  3
-pin PH1B metal2 [expr {$x_out - 0.32}] [expr {$t_ph1b - 0.13}] $x_out [expr {$t_ph1b + 0.13}] 4
-pin PH2  metal2 [expr {$x_out - 0.32}] [expr {$t_ph2 - 0.13}]  $x_out [expr {$t_ph2 + 0.13}]  5
-pin PH2B metal2 [expr {$x_out - 0.32}] [expr {$t_ph2b - 0.13}] $x_out [expr {$t_ph2b + 0.13}] 6
-pin VDD  metal1 0 $vdd_bottom 0.50 $vdd_top 7
-pin VSS  metal1 0 $vss_bottom 0.50 $vss_top 8
+proc pin_at {name layer point index} {
+    lassign $point x y
+    set h [expr {$layer eq "metal3" ? 0.15 : 0.10}]
+    pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $index
+}
+
+pin_at CLK  metal3 [list $x_channel_left $axis] 1
+pin_at EN   metal2 [dict get $b input] 2
+pin_at PH1  metal2 [dict get $a phase] 3
+pin_at PH1B metal1 [dict get $a comp] 4
+pin_at PH2  metal2 [dict get $b phase] 5
+pin_at PH2B metal1 [dict get $b comp] 6
+pin VDD metal1 0 $vdd_bottom 0.50 $vdd_top 7
+pin VSS metal1 0 0 0.50 $vss_top 8
 
 # ----------------------------------------------------------------------------
 # Write
 # ----------------------------------------------------------------------------
 
 select top cell
-puts "phase_gen: [format %.2f $width] um by [format %.2f [expr {$vdd_top - [lindex $resistor_rows end] + 0.5}]] um"
+set width  [expr {max($logic_right, $resistor_right + 0.20)}]
+set height [expr {$logic_top + 2 * ($row_gap + ($segments - 1) * $row_pitch + 0.175)}]
+puts "phase_gen: [format %.2f $width] um by [format %.2f $height] um"
 save phase_gen
 gds write ../gds/phase_gen.gds
 quit -noprompt

@@ -25,21 +25,21 @@ C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 220 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 100 0 0 {name=MN2 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(logic_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 70 0 1 {name=l17 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 460 70 0 1 {name=l17 sig_type=std_logic lab=A1N}
 C {lab_pin.sym} 420 100 0 0 {name=l18 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 460 130 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN3 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(logic_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 70 0 1 {name=l21 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 620 70 0 1 {name=l21 sig_type=std_logic lab=A1N}
 C {lab_pin.sym} 580 100 0 0 {name=l22 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 620 130 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 760 100 0 0 {name=MN4 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(logic_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 70 0 1 {name=l25 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 780 70 0 1 {name=l25 sig_type=std_logic lab=A1N}
 C {lab_pin.sym} 740 100 0 0 {name=l26 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 780 130 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 100 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -100 0 0 {name=MP2 L="tcleval($::phase_gen(p_l))" W="tcleval($::phase_gen(nor_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -100 0 0 {name=MP2 L="tcleval($::phase_gen(nor_enb_l))" W="tcleval($::phase_gen(nor_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -130 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -100 0 0 {name=l30 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 460 -70 0 1 {name=l31 sig_type=std_logic lab=AP1}
@@ -52,44 +52,20 @@ C {lab_pin.sym} 620 -100 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -100 0 0 {name=MP4 L="tcleval($::phase_gen(p_l))" W="tcleval($::phase_gen(nor_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -130 0 1 {name=l37 sig_type=std_logic lab=AP2}
 C {lab_pin.sym} 740 -100 0 0 {name=l38 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 780 -70 0 1 {name=l39 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 780 -70 0 1 {name=l39 sig_type=std_logic lab=A1P}
 C {lab_pin.sym} 780 -100 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -100 0 0 {name=MP5 L="tcleval($::phase_gen(p_l))" W="tcleval($::phase_gen(logic_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 -130 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 -100 0 0 {name=l42 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 960 -70 0 1 {name=l43 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 960 -100 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MN5 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(logic_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 70 0 1 {name=l45 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 920 100 0 0 {name=l46 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 960 130 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 100 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 -100 0 0 {name=R1 L="tcleval($::phase_gen(delay_l))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1140 -130 0 1 {name=l49 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 1140 -70 0 1 {name=l50 sig_type=std_logic lab=AM}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 -100 0 0 {name=R1 L="tcleval([expr $::phase_gen(delay_l) * $::phase_gen(delay_segments)])" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 -130 0 1 {name=l49 sig_type=std_logic lab=A1P}
+C {lab_pin.sym} 1140 -70 0 1 {name=l50 sig_type=std_logic lab=A1N}
 C {lab_pin.sym} 1120 -100 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 100 0 0 {name=R2 L="tcleval($::phase_gen(delay_l))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1140 70 0 1 {name=l52 sig_type=std_logic lab=AM}
-C {lab_pin.sym} 1140 130 0 1 {name=l53 sig_type=std_logic lab=A2D}
-C {lab_pin.sym} 1120 100 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 -100 0 0 {name=MP6 L="tcleval($::phase_gen(receiver_l))" W="tcleval($::phase_gen(receiver_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 -130 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 -100 0 0 {name=l56 sig_type=std_logic lab=A2D}
-C {lab_pin.sym} 1360 -70 0 1 {name=l57 sig_type=std_logic lab=A3}
-C {lab_pin.sym} 1360 -100 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 100 0 0 {name=MN6 L="tcleval($::phase_gen(receiver_l))" W="tcleval($::phase_gen(receiver_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 70 0 1 {name=l59 sig_type=std_logic lab=A3}
-C {lab_pin.sym} 1320 100 0 0 {name=l60 sig_type=std_logic lab=A2D}
-C {lab_pin.sym} 1360 130 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1360 100 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -100 0 0 {name=MP7 L="tcleval($::phase_gen(p_l))" W="tcleval($::phase_gen(driver_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 -130 0 1 {name=l63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 -100 0 0 {name=l64 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 1520 -100 0 0 {name=l64 sig_type=std_logic lab=A1P}
 C {lab_pin.sym} 1560 -70 0 1 {name=l65 sig_type=std_logic lab=PH1B}
 C {lab_pin.sym} 1560 -100 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 100 0 0 {name=MN7 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(driver_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 70 0 1 {name=l67 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 1520 100 0 0 {name=l68 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 1520 100 0 0 {name=l68 sig_type=std_logic lab=A1N}
 C {lab_pin.sym} 1560 130 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 100 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 -100 0 0 {name=MP8 L="tcleval($::phase_gen(p_l))" W="tcleval($::phase_gen(driver_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -103,21 +79,21 @@ C {lab_pin.sym} 1720 100 0 0 {name=l76 sig_type=std_logic lab=PH1B}
 C {lab_pin.sym} 1760 130 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 100 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 100 0 0 {name=MN9 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(logic_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2000 70 0 1 {name=l79 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 2000 70 0 1 {name=l79 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 1960 100 0 0 {name=l80 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2000 130 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2000 100 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 100 0 0 {name=MN10 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(logic_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2160 70 0 1 {name=l83 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 2160 70 0 1 {name=l83 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 2120 100 0 0 {name=l84 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 2160 130 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2160 100 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MN11 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(logic_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 70 0 1 {name=l87 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 2320 70 0 1 {name=l87 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 2280 100 0 0 {name=l88 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2320 130 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 100 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -100 0 0 {name=MP9 L="tcleval($::phase_gen(p_l))" W="tcleval($::phase_gen(nor_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 -100 0 0 {name=MP9 L="tcleval($::phase_gen(nor_enb_l))" W="tcleval($::phase_gen(nor_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 -130 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1960 -100 0 0 {name=l92 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2000 -70 0 1 {name=l93 sig_type=std_logic lab=BP1}
@@ -130,44 +106,20 @@ C {lab_pin.sym} 2160 -100 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -100 0 0 {name=MP11 L="tcleval($::phase_gen(p_l))" W="tcleval($::phase_gen(nor_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -130 0 1 {name=l99 sig_type=std_logic lab=BP2}
 C {lab_pin.sym} 2280 -100 0 0 {name=l100 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 2320 -70 0 1 {name=l101 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 2320 -70 0 1 {name=l101 sig_type=std_logic lab=B1P}
 C {lab_pin.sym} 2320 -100 0 1 {name=l102 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 -100 0 0 {name=MP12 L="tcleval($::phase_gen(p_l))" W="tcleval($::phase_gen(logic_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2500 -130 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2460 -100 0 0 {name=l104 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 2500 -70 0 1 {name=l105 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 2500 -100 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 100 0 0 {name=MN12 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(logic_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2500 70 0 1 {name=l107 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 2460 100 0 0 {name=l108 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 2500 130 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2500 100 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2680 -100 0 0 {name=R3 L="tcleval($::phase_gen(delay_l))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2680 -130 0 1 {name=l111 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 2680 -70 0 1 {name=l112 sig_type=std_logic lab=BM}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2680 -100 0 0 {name=R2 L="tcleval([expr $::phase_gen(delay_l) * $::phase_gen(delay_segments)])" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2680 -130 0 1 {name=l111 sig_type=std_logic lab=B1P}
+C {lab_pin.sym} 2680 -70 0 1 {name=l112 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 2660 -100 0 0 {name=l113 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2680 100 0 0 {name=R4 L="tcleval($::phase_gen(delay_l))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2680 70 0 1 {name=l114 sig_type=std_logic lab=BM}
-C {lab_pin.sym} 2680 130 0 1 {name=l115 sig_type=std_logic lab=B2D}
-C {lab_pin.sym} 2660 100 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 -100 0 0 {name=MP13 L="tcleval($::phase_gen(receiver_l))" W="tcleval($::phase_gen(receiver_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2900 -130 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2860 -100 0 0 {name=l118 sig_type=std_logic lab=B2D}
-C {lab_pin.sym} 2900 -70 0 1 {name=l119 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 2900 -100 0 1 {name=l120 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 100 0 0 {name=MN13 L="tcleval($::phase_gen(receiver_l))" W="tcleval($::phase_gen(receiver_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2900 70 0 1 {name=l121 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 2860 100 0 0 {name=l122 sig_type=std_logic lab=B2D}
-C {lab_pin.sym} 2900 130 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 100 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3080 -100 0 0 {name=MP14 L="tcleval($::phase_gen(p_l))" W="tcleval($::phase_gen(driver_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 -130 0 1 {name=l125 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3060 -100 0 0 {name=l126 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 3060 -100 0 0 {name=l126 sig_type=std_logic lab=B1P}
 C {lab_pin.sym} 3100 -70 0 1 {name=l127 sig_type=std_logic lab=PH2B}
 C {lab_pin.sym} 3100 -100 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3080 100 0 0 {name=MN14 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(driver_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 70 0 1 {name=l129 sig_type=std_logic lab=PH2B}
-C {lab_pin.sym} 3060 100 0 0 {name=l130 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 3060 100 0 0 {name=l130 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 3100 130 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3100 100 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3280 -100 0 0 {name=MP15 L="tcleval($::phase_gen(p_l))" W="tcleval($::phase_gen(driver_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

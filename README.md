@@ -11,7 +11,7 @@ A machine of the project's kind carries the EDA tools (xschem, Magic, Netgen, KL
 | Main job | `python3 -m pip install -e ".[test]" && make size` |
 | Tests | `python3 -m pip install -e ".[test]" && make test` |
 
-`make test` runs pytest, builds every view from source with `make views`, and runs `make signoff`, the sign-off of what is built. `make crossings` runs the shortest bench of each cell once at the crossing conditions of `signoff/crossings.toml`, outside CI.
+`make test` runs pytest, builds every view from source with `make views`, and runs `make signoff`, the sign-off of what is built. `make crossings` runs the shortest bench of each cell once at the crossing conditions of `signoff/crossings.toml`, outside CI. `make clock` writes the parameter files of ring_osc and phase_gen from the committed clock tables, and `make calibrate-clock` remakes those tables from ngspice.
 
 ## 2 Sign-off
 
@@ -31,6 +31,9 @@ The tool reads a topology description, such as `topologies/solar_piezo.toml` for
 | `fumsizer transient TOPOLOGY --sizing DIR -o RUNS` | The sized converter at a pair in ngspice, from ideal switches, capacitors, plates, sources and load, with the full model's figures beside the transient's |
 | `fumsizer calibrate --corners FILE -o TABLE` | Device tables of switch resistance, gate capacitance and leakage per micrometre, from ngspice at each corner |
 | `fumsizer phases FILE --vdd 1.8` | Non-overlap of a two-phase clock from the waveforms that the phases testbench writes |
+| `fumsizer calibrate-clock --corners FILE -o TABLE --phase-table TABLE` | Clock tables: every ring oscillator and phase generator candidate in ngspice at each corner |
+| `fumsizer clock -o DIR` | Sizes of the ring oscillator and the phase generator from the clock tables, with both parameter files and a report of the predicted frequency of every code at every corner |
+| `fumsizer osc sweep DIR --vdd 1.8` | Frequency of every code, range, step and switched capacitance from the records that the osc testbench writes; `osc start` judges the start from zero |
 
 `fumsizer size` reads the specification that the topology names with its key `specification`, relative to the topology file, unless `--limits` gives another, so it runs from any folder. Its report names the specification and the device tables that it read. It writes DIR only if DIR is new, empty, or holds the unchanged results of an earlier sizing, which it replaces. Capacitances from 1 pF to 10 nF and frequencies from 1 kHz to 100 MHz are accepted, and as in SPICE `1M` is one millihertz, while `1meg` is one megahertz. `fumsizer transient` takes C, f, chain order and design pair from the sizing in DIR, or `--cap`, `--freq` and `--pair` for any other point, sizes the switches of that point and runs the converter and its held output at f and f/2, one thread and a fixed count of cycles each.
 
