@@ -13,7 +13,7 @@
 * Periods skipped, counted and run beyond the counted ones
 .param skip        = 20
 .param periods     = 6
-.param spare       = 4
+.param spare       = 16
 
 * Largest steps to a period, probe length in the last code's periods, and
 * probe length and largest steps of the first code, doubled on each miss

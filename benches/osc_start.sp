@@ -11,7 +11,7 @@
 .param ramp    = 10u
 .param enable  = 20u
 .param run     = 2m
-.param window  = 40u
+.param window  = 80u
 .param largest = 20n
 .param tick    = 8n
 

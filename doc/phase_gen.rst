@@ -34,9 +34,10 @@ while both devices are off.
 The first PMOS of each NOR's pull-up stack is gated by ENB, which is static
 while the clock runs, and is 3 um long. It limits the current that charges
 the resistor and the capacitance along it, which lengthens the non-overlap
-at almost no switched charge, since its own channel is recharged from VDD
-through itself. The resistor keeps the pull-down output clear of the charge
-that this long channel shares at each turn-on.
+at almost no switched charge: its gate does not move, and the charge that
+its channel lends at each turn-on is charge that the nodes below would
+have drawn from VDD anyway. The resistor keeps the pull-down output clear
+of that charge, so the loan does not cut the delay short.
 
 Every PMOS has VDD across it when off and is 0.25 um long or more, which
 holds its leakage at 85 C to a few picoamperes per micrometre.
@@ -132,11 +133,13 @@ whatever CLK does.
 The figures below come from ``signoff run -j 4 signoff/harvester.toml`` and
 ``signoff sim signoff/harvester.toml phases --corner tt,ss_cold,ff_hot
 --samples 0``, run on the extracted layout of the uncommitted working tree
-on top of commit c882ccd. The phases testbench drives CLK at 1 MHz, loads
-each of the four phase nets with 20 fF, skips three clock periods after EN
-rises and measures six. Non-overlap is given over 30 mismatch samples at
-each corner, and energy and switched capacitance at the corner without
-mismatch.
+on top of commit c882ccd. Commit d2ddc1f holds the phase_gen sources of
+that run unchanged, with the parameter file as fumsizer clock writes it,
+and the later runs named below used those sources. The phases testbench
+drives CLK at 1 MHz, loads each of the four phase nets with 20 fF, skips
+three clock periods after EN rises and measures six. Non-overlap is given
+over 30 mismatch samples at each corner, and energy and switched
+capacitance at the corner without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -173,10 +176,12 @@ of the quiescent budget and is met at every corner, with 4.8 fF to spare at
 ff_hot. The stretch row phase_gen_switched, at 20 fF, is missed.
 
 The testbench integrates the supply current over the points of a 0.5 ns
-output step, which errs on this cell by up to 3 fF either way. Run again
-with a 50 ps step, the same extraction gives 36.0 fF at ff_hot, and the
-mismatch samples of ff_hot, whose testbench figures spread from 33.7 to
-39.0 fF, lie between 35.2 and 36.7 fF. The cell therefore sits about 4 fF
+output step, which errs on this cell by up to 3 fF either way. The
+testbench's decks, run by hand in ngspice on the same extraction with a
+50 ps step and the supply charge integrated in a capacitor, give 36.0 fF at
+ff_hot, 33.6 fF at tt and 33.4 fF at ss_cold. Five mismatch samples at
+ff_hot, the two lowest and the three highest of the sign-off run at 33.7 to
+39.0 fF, read 35.2 to 36.7 fF that way. The cell therefore sits about 4 fF
 below its line at ff_hot, whichever figure is taken.
 
 The project row t_nov_loaded runs the same testbench with 62.5 fF on each
@@ -189,18 +194,22 @@ the multiplexers, switch drivers and bootstrap cells of the switch matrix
 may take before the switch gates. Non-overlap at the switch gates is
 measured once those cells exist.
 
-The devices alone, with the resistor bodies and the junction areas of
-unshared contacted diffusions, switch about 23 fF at ff_hot and give 1.5 ns,
-so the extracted wiring adds about 12 fF and 0.9 ns. Each resistor head,
-2.16 um of contacted poly, reads 0.36 fF in the extraction, which is why
-the resistor is folded once only.
+The same testbench on the schematic netlist, which carries no wiring and no
+junction areas, gives 21.3 fF and 1.32 ns at ff_hot, 19.1 fF at tt and
+16.8 fF at ss_cold (``signoff sim -j 4 signoff/harvester.toml phases
+--corner tt,ss_cold,ff_hot --schematic --samples 0`` on the same
+sources). The layout therefore adds about 14 fF and 1.1 ns at ff_hot in wiring
+and junctions. Each resistor head, 2.16 um of contacted poly, reads 0.36 fF
+in the extraction, which is why the resistor is folded once only.
 
 6 Crossing conditions
 =====================
 
 The phases testbench ran once at each crossing condition without mismatch,
-with ``make crossings`` on the same working tree. Every crossing meets the
-1 ns limit and the 40 fF line, as the table below shows.
+with the phases line of ``make crossings``, ``signoff sim -j 4
+signoff/crossings.toml phases`` at the nine crossings, on the same
+sources; its output is kept in ``build/crossings/phases.txt``. Every crossing
+meets the 1 ns limit and the 40 fF line, as the table below shows.
 
 .. list-table::
    :header-rows: 1
@@ -211,40 +220,40 @@ with ``make crossings`` on the same working tree. Every crossing meets the
      - Switched capacitance (fF)
    * - ss_hot_low
      - ss, 1.60 V, 85 C, typical
-     - CROSS_SS_HOT_LOW_T
-     - CROSS_SS_HOT_LOW_C
+     - 5.72
+     - 34.9
    * - ff_cold_high
      - ff, 1.95 V, -40 C, typical
-     - CROSS_FF_COLD_HIGH_T
-     - CROSS_FF_COLD_HIGH_C
+     - 2.71
+     - 32.2
    * - ff_hot_low
      - ff, 1.60 V, 85 C, typical
-     - CROSS_FF_HOT_LOW_T
-     - CROSS_FF_HOT_LOW_C
+     - 3.88
+     - 33.7
    * - sf_typical
      - sf, 1.80 V, 27 C, typical
-     - CROSS_SF_TYPICAL_T
-     - CROSS_SF_TYPICAL_C
+     - 3.51
+     - 32.4
    * - fs_typical
      - fs, 1.80 V, 27 C, typical
-     - CROSS_FS_TYPICAL_T
-     - CROSS_FS_TYPICAL_C
+     - 3.93
+     - 35.4
    * - ss_cold_passives_low
      - ss, 1.60 V, -40 C, low
-     - CROSS_SS_COLD_PASSIVES_LOW_T
-     - CROSS_SS_COLD_PASSIVES_LOW_C
+     - 5.76
+     - 31.4
    * - ff_hot_passives_high
      - ff, 1.95 V, 85 C, high
-     - CROSS_FF_HOT_PASSIVES_HIGH_T
-     - CROSS_FF_HOT_PASSIVES_HIGH_C
+     - 2.98
+     - 37.4
    * - tt_passives_high
      - tt, 1.80 V, 27 C, high
-     - CROSS_TT_PASSIVES_HIGH_T
-     - CROSS_TT_PASSIVES_HIGH_C
+     - 3.99
+     - 34.8
    * - tt_passives_low
      - tt, 1.80 V, 27 C, low
-     - CROSS_TT_PASSIVES_LOW_T
-     - CROSS_TT_PASSIVES_LOW_C
+     - 3.32
+     - 32.6
 
 7 Planted fault
 ===============
@@ -253,7 +262,12 @@ The fault ``nov_bypass`` removes the delay stage of both paths in schematic
 and layout. It joins each NOR's two outputs, which shorts the resistor and
 feeds both gates of the first driver from the NOR output, and it gives the
 first PMOS of each pull-up stack the standard length of 0.25 um. In the
-sign-off run of section 5 it gave the figures below. FAULT_SENTENCE
+sign-off run of section 5, non-overlap fell below 1 ns in 34 of the 90
+samples, least 0.64 ns at ff_hot, so spec:t_nov failed and the fault was
+caught. The table below splits the same figures by corner; it comes from
+``signoff sim -j 4 signoff/harvester.toml phases --corner tt,ss_cold,ff_hot
+--samples 30`` on a copy of the same sources with the patch applied, which
+gave the sign-off run's least value and count again.
 
 .. list-table::
    :header-rows: 1
@@ -262,34 +276,34 @@ sign-off run of section 5 it gave the figures below. FAULT_SENTENCE
      - t_nov, least of 30 (ns)
      - t_nov, greatest of 30 (ns)
    * - tt
-     - FAULT_TT_MIN
-     - FAULT_TT_MAX
+     - 0.96
+     - 1.19
    * - ss_cold
-     - FAULT_SS_MIN
-     - FAULT_SS_MAX
+     - 1.88
+     - 2.34
    * - ff_hot
-     - FAULT_FF_MIN
-     - FAULT_FF_MAX
+     - 0.64
+     - 0.75
 
 8 Layout
 ========
 
 The layout is drawn by ``cells/phase_gen/phase_gen.layout.tcl`` in two rows,
 one a path, that share the VDD rail and the N-well, with their VSS rails at
-the outer edges. Path A's row is mirrored above path B's, and path B runs
-end for end and is slid along, so that each row's second driver sits
-directly over or under the other row's second NOR input and each phase
-reaches the other NOR on one short metal2 line. In each row the input
-inverter comes first, then the NOR, whose 3 um PMOS reaches back over the
-inverter's side, then the two drivers. Gates are contacted at two levels
+the outer edges. Path A's row is drawn upside down above path B's, and path
+B's row runs right to left and is slid along, so that each row's second
+driver sits directly over or under the other row's second NOR input and
+each phase reaches the other NOR on one short metal2 line. In each row the
+input inverter comes first, then the NOR, whose 3 um PMOS reaches back
+towards the inverter, then the two drivers. Gates are contacted at two levels
 between the diffusions, so that the first driver's two gates and the NOR's
 staggered inputs fit one above the other, and the local connections are in
 li, with the NOR's NMOS drains joined on metal1. The clock inverter reaches
 its NOR input on metal1 over the PMOS stack.
 
-CLK and ENB, which switch nothing from VDD, run on metal3 in a channel at
-each end of the rows and over the outer VSS rails, where they cross no
-phase net. Each path's two resistor segments lie in two rows beyond its VSS
+ENB, which is static, and CLK, whose charge the clock's own driver
+supplies, run on metal3 in a channel at each end of the rows and over the
+outer VSS rails, where they cross no phase net. Each path's two resistor segments lie in two rows beyond its VSS
 rail, joined at their right-hand heads, and both ends land at the left-hand
 heads under the NOR outputs that they connect to. The pull-down output,
 whose capacitance adds to the delay, takes the outer row. The cell is

@@ -759,8 +759,8 @@ def report_text(corners, ring, phase, command):
         "## ring_osc",
         "",
         f"Starver fingers {ring.sizes.starve_count} a side, bank units {ring.sizes.bank_units}. "
-        f"Range {'met' if ring.range_met else 'missed'} at every corner; the {RING_LINE_FF:g} fF line "
-        f"{'met' if ring.line_met else 'missed'}.",
+        f"The range is {'met at every corner' if ring.range_met else 'missed at one corner or more'}, and "
+        f"the {RING_LINE_FF:g} fF line is {'met' if ring.line_met else 'missed'}.",
         "",
         "| Corner | Code 0 (MHz) | Code 31 (MHz) | Code nearest 1 MHz | Its frequency (MHz) | Switched (fF) "
         "| Largest step (%) | Line error at code 15 (%) |",
@@ -785,8 +785,9 @@ def report_text(corners, ring, phase, command):
         "## phase_gen",
         "",
         f"Resistor segments of {phase.sizes.delay_l:g} um, {phase.sizes.delay_segments} in series on each path. "
-        f"Non-overlap at ff_hot {'within' if phase.window_met else 'outside'} {NOV_FLOOR_NS:g} to "
-        f"{NOV_RANGE_NS[1]:g} ns; the {PHASE_LINE_FF:g} fF line {'met' if phase.line_met else 'missed'}.",
+        f"The non-overlap at ff_hot lies {'within' if phase.window_met else 'outside'} {NOV_FLOOR_NS:g} to "
+        f"{NOV_RANGE_NS[1]:g} ns, and the {PHASE_LINE_FF:g} fF line is {'met' if phase.line_met else 'missed'}. "
+        f"Figures are those of the extracted cell, scaled from the schematic's.",
         "",
         "| Corner | Non-overlap (ns) | Switched beyond the load (fF) |",
         "|---|---|---|",

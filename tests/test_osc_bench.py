@@ -22,7 +22,7 @@ STAND_IN = Path(__file__).resolve().parent / "cases" / "osc_stand_in.sp"
 # lie within 0.5 to 2.3 MHz, and the largest step is 0.57 -> 0.67 MHz.
 # With EN low it draws 0.2 nA + 0.01 nA x code, 0.51 nA at code 31.
 VDD = 1.8
-SKIP, PERIODS, SPARE = 20, 6, 4
+SKIP, PERIODS, SPARE = 20, 6, 16
 HAND = {
     "f_min_mhz":         0.27,
     "f_max_mhz":         3.37,
@@ -138,14 +138,14 @@ def test_dead_ring_fails_the_sweep(tmp_path):
 # Start
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("alive, value", [(0, 1), ("1", 0), ("99u", 0)])
+@pytest.mark.parametrize("alive, value", [(0, 1), ("1", 0), ("139u", 0)])
 def test_start(tmp_path, alive, value):
-    # A run of 100 us in place of 2 ms, at code 0; the record covers its last
-    # 40 us, about ten periods. A ring that starts 1 us before the end leaves
-    # none to judge.
-    simulate(tmp_path, "osc_start.sp", run="100u", t_alive=alive)
+    # A run of 140 us in place of 2 ms, at code 0; the record covers its last
+    # 80 us, about twenty periods. A ring that starts 1 us before the end
+    # leaves none to judge.
+    simulate(tmp_path, "osc_start.sp", run="140u", t_alive=alive)
     t, _ = read_record(tmp_path / "osc_start.txt", ("time", "v(clk)"))
-    assert t[0] == pytest.approx(60e-6, abs=5e-9) and t[-1] == pytest.approx(100e-6, abs=1e-12)
+    assert t[0] == pytest.approx(60e-6, abs=5e-9) and t[-1] == pytest.approx(140e-6, abs=1e-12)
     rc, out, err = measure("start", tmp_path, "--vdd", VDD)
     assert rc == 0, err
     found = figures(out)

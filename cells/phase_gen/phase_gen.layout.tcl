@@ -441,8 +441,7 @@ foreach info [list $a $b] direction {1 -1} base [list $logic_top 0.0] {
                           [expr {$x_joint + 0.085}] [expr {[lindex $rows [expr {$k + 1}]] + 0.15 * $direction}]
     }
     # The pull-down output, whose rise the first driver waits for, takes the
-    # far row: capacitance on it adds delay, on the pull-up output it only
-    # slows the turn-off
+    # far row, where the longer line's capacitance adds most to the delay
     set y_first [lindex $rows 0]
     set y_last  [lindex $rows end]
     draw::stack $x_up $y_first
