@@ -35,6 +35,10 @@ the table that follows.
    * - G
      - ``fumsizer size topologies/solar_piezo.toml -o DIR`` on a clean clone of commit e927066, three runs, each
        with a new DIR, timed by ``/usr/bin/time``, on 2026-12-21
+   * - H
+     - ``signoff run -j 8 signoff/harvester.toml`` on the sources of commit d2ddc1f, timed by the shell, on
+       2026-12-22, while three mismatch runs of the osc testbench and one crossing run took spare cores at the
+       lowest priority; the osc and osc_start times are those of each run's files
 
 2 Results
 =========
@@ -131,12 +135,44 @@ set by a search that solves the held output at each trial scale. The
 command is 6.4 times slower than at 8feb7e2 and remains well inside a CI
 run.
 
-4 Against the budget
+4 Clock testbenches
+==================
+
+The osc and osc_start testbenches of ring_osc are timed below from run H.
+Each of their runs is one ngspice process on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of run H
+     - tt
+     - ss_cold
+     - ff_hot
+   * - osc, 32 codes, 20 periods skipped and 6 counted at each
+     - 21 min 15 s
+     - 21 min 30 s
+     - 21 min 0 s
+   * - osc_start, 2 ms from zero at code 0
+     - 16 min 31 s
+     - 18 min 20 s
+     - 17 min 55 s
+
+The six runs cost 116.6 core-minutes, and run H as a whole took 24 min 18 s
+and 130.3 core-minutes. The extracted ring_osc holds 531 transistors, one for
+each finger of its 95 schematic devices, and 531 wiring capacitors, 786 fF in
+all, and ngspice follows each of the ring's slow edges in many steps. The
+osc testbench was changed after run H to count 16 spare periods rather than
+4, which lengthens each counted run by about two fifths.
+
+5 Against the budget
 =====================
 
 The plan budgets 8 core-minutes for the 90 runs of the phases row, which run
 C takes 8.8 core-minutes for, with its three nominal runs included. pytest
-takes under one core-minute of its budget of 3 in run E. On a
-machine of 2 cores the whole ``signoff run`` of run B takes about 8 minutes,
-within the 60 minutes of CI. The benches of the other rows are not built, so
-the total against the plan's 93 core-minutes is not known yet.
+takes under one core-minute of its budget of 3 in run E. The plan books 18
+core-minutes for harvest, quiescent, restart and osc together, and the osc
+testbenches alone take about 117 in run H, so on a machine of 2 cores the
+whole ``signoff run`` takes about 65 minutes, over the 60 minutes of CI. The
+cuts that remain are a start of the bias lines closer to their operating
+point, so that fewer periods are skipped, fewer steps to a period, and a
+start run of 1 ms once the reference is shown to settle within it.

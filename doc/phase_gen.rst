@@ -100,6 +100,23 @@ about 440 kOhm in all at tt and 27 C, 510 kOhm at ss_cold and 380 kOhm at
 ff_hot. The schematic draws each path's resistor as one device of the total
 length; the layout folds it in two segments, and LVS merges them.
 
+``fumsizer clock`` writes the parameter file. Every transistor is at the
+least width, and the long ENB PMOS at 3 um, because each extra micrometre of
+gate adds switched charge. The tool chooses the segment length from the
+phase table ``fumsizer/data/phase_sky130.tsv``, which ``fumsizer
+calibrate-clock`` writes from the phases testbench run on the schematic
+netlist at 22, 26, 30, 34 and 38 um and at each corner. The schematic has no
+junction areas and no wiring, so the tool scales the table's non-overlap by
+1.556 and its switched capacitance by 1.629, the ratios of the extracted
+cell to the schematic at ff_hot with 30 um segments. It takes the shortest
+segment whose scaled non-overlap at ff_hot reaches 2.35 ns, which keeps 30
+mismatch samples above 2 ns, and whose scaled switched capacitance stays
+within the 40 fF line at every corner. That is 30 um, predicted at 2.41 ns
+and 35.2 fF at ff_hot, 3.16 ns and 31.0 fF at tt, and 5.19 ns and 26.6 fF
+at ss_cold. The two ratios come from this cell as drawn, so the prediction
+at ff_hot equals the measurement there by construction; at tt and ss_cold
+it lies 0.5 ns and 1.5 ns below the measured non-overlap.
+
 4 Operation
 ===========
 
