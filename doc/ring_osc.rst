@@ -23,18 +23,21 @@ node that is precharged while EN is low and discharged once the reference
 carries current, so it draws nothing in operation. The reference current is
 copied into a PMOS diode (line PBS) and from there into an NMOS diode (line
 NBS). Both lines carry MOS decoupling capacitors, because without them the
-starvers' gate-drain capacitance pumps the lines and the ring runs far fast.
+starvers' gate-drain capacitance pumps the lines and the ring runs far too
+fast.
 
-Every stage side has its switch at the rail and its starver fingers at the
-output, so each edge of a ring node is limited by the copied current. The
-second stage is a Schmitt trigger. The first node carries the bank, and
+In the first and third stages each side has its switch at the rail and its
+starver fingers at the output, so each edge of a ring node is limited by the
+copied current. The second stage is a Schmitt trigger, whose starvers sit at
+the rails. The first node carries the bank, and
 without hysteresis after it that node stops short of the rails once the bank
 is large, so the period stops following the bank. With the Schmitt trigger
 the node swings between the two thresholds whatever the bank holds.
 
-The bank has one transmission gate and 2^b unit pairs for bit b, each pair an
-NMOS capacitor to VSS and a PMOS capacitor to VDD, so that one of the two is
-in inversion over the whole swing of the node. A set bit opens its gate.
+The bank has one transmission gate for each bit b and 2^b times bank_units
+unit pairs behind it, each pair an NMOS capacitor to VSS and a PMOS capacitor
+to VDD, so that one of the two is in inversion over the whole swing of the
+node. A set bit opens its gate.
 
 The output buffer has three starved stages, whose starver fingers grow by a
 fixed ratio from stage to stage, and a plain inverter that drives CLK. It is
@@ -130,10 +133,10 @@ clock table ``fumsizer/data/clock_sky130.tsv``, which ``fumsizer
 calibrate-clock`` writes from ngspice runs of the tool's own netlist of the
 cell, the one that a test holds equal to the schematic device by device. The
 table holds every pair of 6, 8, 10, 12 or 16 starver fingers and 1 or 2 bank
-units, at codes 0, 15 and 31 and at each corner. Each run starts from the
-operating point of the bias lines, skips 20 periods and counts 6. The netlist
-has no junction areas, and the runs add 3 fF of wiring on each ring node and
-2 fF on each buffer node.
+units, at codes 0, 15 and 31 and at each corner. Each run starts with the
+bias lines set near their operating point, skips 20 periods and counts 6.
+The netlist has no junction areas, and the runs add 3 fF of wiring on each
+ring node and 2 fF on each buffer node.
 
 The bank adds equal steps of capacitance from code 31 down to code 0, and the
 Schmitt stage holds the swing of its node, so the tool takes period and
@@ -179,10 +182,10 @@ fingers and 2 bank units, is predicted as follows.
 
 ``cells/ring_osc/ring_osc.layout.tcl`` paints every device itself and reads
 the same parameter file. At the sizes above the cell is 62.4 um by 77.0 um in
-22 rows, 4,860 um2 by signoff's figure. The three stages, the Schmitt
-trigger, the bank gates, the buffer switches and the output inverter sit side
-by side in one pair of rows, so that each ring node spans only the sections
-that it joins. The starvers of the Schmitt stage and of the buffer sit in the
+22 rows, 4,860 um2 by signoff's figure. The first and third stages, the
+Schmitt trigger, the bank gates, the buffer switches and the output
+inverter sit side by side in one pair of rows, so that each ring node spans
+only the sections that it joins. The starvers of the Schmitt stage and of the buffer sit in the
 rows above, and the reference and the bias lines below. Series stacks share
 one diffusion strip with no contacts between their gates.
 
@@ -512,9 +515,9 @@ testbench. The prediction lies above the measurement by 26.6 to 63.0
 percent, far beyond 20 percent. The calibration's netlist has no junction
 areas, and it takes 3 fF of wiring on each ring node where the layout puts
 7.5 fF on N1 and 4.5 fF on N3, and 4 to 11 fF on the rail-side nodes of the
-stages, which it does not model. A netlist that did not slow the ring as the
-layout does could not size it, so pending row fumsizer:clock_model holds
-this.
+stages, which it does not model. Until the calibration carries the layout's
+junctions and wiring, the tool's sizes and predictions of the ring stay
+optimistic, and pending row fumsizer:clock_model holds this.
 
 7 Start and shutdown
 ====================
