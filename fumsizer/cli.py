@@ -10,7 +10,7 @@ from pathlib import Path
 import click
 
 from fumsizer import __version__, clock, compare, devices, losses, model, multipliers, report, sizing, topology, transient, units
-from fumsizer.measure import osc, phases
+from fumsizer.measure import osc, phases, phases_start
 
 
 def fail(error):
@@ -24,6 +24,7 @@ def main():
 
 
 main.add_command(phases.main, name="phases")
+main.add_command(phases_start.main, name="phases-start")
 main.add_command(osc.main, name="osc")
 
 

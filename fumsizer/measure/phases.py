@@ -264,7 +264,7 @@ def measure(time, ph1, ph1b, ph2, ph2b, vdd, min_cycles=3, max_spread=0.01):
 # Command
 # ----------------------------------------------------------------------------
 
-def _vdd(text):
+def parse_vdd(text):
     if text is None:
         raise PhaseError("--vdd missing: give the supply in volts")
     try:
@@ -289,7 +289,7 @@ def _vdd(text):
 def main(path, vdd, min_cycles, period_spread):
     """Print the non-overlap of the clock in PHASES_TXT as `name = number`."""
     try:
-        figures = measure(*read_phases(path), vdd=_vdd(vdd),
+        figures = measure(*read_phases(path), vdd=parse_vdd(vdd),
                           min_cycles=min_cycles, max_spread=period_spread)
     except PhaseError as exc:
         raise click.ClickException(f"{path}: {exc}")

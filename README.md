@@ -31,6 +31,7 @@ The tool reads a topology description, such as `topologies/solar_piezo.toml` for
 | `fumsizer transient TOPOLOGY --sizing DIR -o RUNS` | The sized converter at a pair in ngspice, from ideal switches, capacitors, plates, sources and load, with the full model's figures beside the transient's |
 | `fumsizer calibrate --corners FILE -o TABLE` | Device tables of switch resistance, gate capacitance and leakage per micrometre, from ngspice at each corner |
 | `fumsizer phases FILE --vdd 1.8` | Non-overlap of a two-phase clock from the waveforms that the phases testbench writes |
+| `fumsizer phases-start FILE --vdd 1.95` | Non-overlap from EN rising, while the clock starts, from the waveforms that the phases_start testbench writes |
 | `fumsizer calibrate-clock --corners FILE -o TABLE --phase-table TABLE` | Clock tables: every ring oscillator and phase generator candidate in ngspice at each corner |
 | `fumsizer clock -o DIR` | Sizes of the ring oscillator and the phase generator from the clock tables, with both parameter files and a report of the predicted frequency of every code at every corner |
 | `fumsizer osc sweep DIR --vdd 1.8` | Frequency of every code, range, step and switched capacitance from the records that the osc testbench writes; `osc start` judges the start from zero |
