@@ -39,6 +39,9 @@ the table that follows.
      - ``signoff run -j 8 signoff/harvester.toml`` on the sources of commit d2ddc1f, timed by the shell, on
        2026-12-22, while three mismatch runs of the osc testbench and one crossing run took spare cores at the
        lowest priority; the osc and osc_start times are those of each run's files
+   * - I
+     - ``signoff run -j 8 signoff/harvester.toml`` on the working tree on top of commit 1c37255, with phase_gen's
+       hold devices, timed by ``/usr/bin/time``, on 2026-12-22; each phases_start time is that of its run's files
 
 2 Results
 =========
@@ -164,6 +167,26 @@ all, and ngspice follows each of the ring's slow edges in many steps. The
 osc testbench was changed after run H to count 16 spare periods rather than
 4, which lengthens each counted run by about two fifths.
 
+The phases_start testbench of the start from EN is timed below from run I.
+Each of its 30 runs at ff_hot simulates 2.1 us of the extracted ring_osc
+and phase_gen on one core with steps of 0.1 ns or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of run I
+     - Wall time
+     - Core-minutes
+   * - One phases_start run, shortest to longest of 30
+     - 90 s to 124 s
+     - 1.5 to 2.1
+   * - The 30 phases_start runs of the row t_nov_start
+     - not timed alone
+     - about 50
+   * - ``signoff run`` whole
+     - 28 min 32 s
+     - 174.7
+
 5 Against the budget
 =====================
 
@@ -172,7 +195,9 @@ C takes 8.8 core-minutes for, with its three nominal runs included. pytest
 takes under one core-minute of its budget of 3 in run E. The plan books 18
 core-minutes for harvest, quiescent, restart and osc together, and the osc
 testbenches alone take about 117 in run H, so on a machine of 2 cores the
-whole ``signoff run`` takes about 65 minutes, over the 60 minutes of CI. The
+whole ``signoff run`` took about 65 minutes, over the 60 minutes of CI,
+before the row t_nov_start. Its 30 runs add about 50 core-minutes, so run I
+took 175 core-minutes, about 88 minutes on 2 cores. The
 cuts that remain are a start of the bias lines closer to their operating
 point, so that fewer periods are skipped, fewer steps to a period, and a
 start run of 1 ms once the reference is shown to settle within it.

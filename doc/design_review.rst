@@ -338,3 +338,25 @@ figures.
        a point sized at 758 kHz, and ``test_budget`` judges against 348 fF.
        The measured lines stand on ``fumsizer:budget_lines``, and P_Q on
        ``harvester:spec:p_q``.
+
+5 Findings of the testbenches
+=============================
+
+The finding below came from a testbench after the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ring_osc's start-up burst cuts phases short, and phase_gen's
+       non-overlap fell to 0.74 ns at ff_hot.
+     - high
+     - A hold device on each delay node, gated by the other path's pull-up
+       output.
+     - Row ``t_nov_start``, 30 samples at ff_hot.

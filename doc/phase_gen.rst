@@ -20,7 +20,7 @@ after the other phase has turned off at the driver outputs.
 
 The delay stage of each path sits between its NOR and its first driver. The
 NOR's pull-up output and pull-down output are two separate nodes, joined by
-a res_xhigh_po_0p35 resistor of two 30 um segments in series. The first
+a res_xhigh_po_0p35 resistor of two 22 um segments in series. The first
 driver takes its PMOS gate from the pull-up output and its NMOS gate from
 the pull-down output. When the NOR turns on, the PMOS stack raises the
 pull-up output at once, which turns the driver's PMOS off, and the driver's
@@ -30,6 +30,18 @@ NMOS gates pull the pull-down output down at once and the pull-up output
 follows through the resistor. The first driver therefore never conducts
 through both devices on the slow ramps, and its output is held by its load
 while both devices are off.
+
+A fourth NMOS in each NOR, the hold device, pulls the pull-down output to
+VSS while the other path's pull-up output is high. That output rises as soon
+as the other NOR turns on and falls through its resistor after it turns off,
+and the other path's complement starts to rise back to VDD only as it falls.
+A path's delay stage therefore starts only once the other path's complement
+is on its way back up, and the delay stage outlasts that rise. The feedback from the true net alone does not see a phase
+that the clock ended after its complement fell and before its true net rose,
+which ring_osc's start-up burst does (section 5). While the hold device waits
+on a NOR that is already on, a current of at most VDD over the resistor,
+7.1 uA at ff_hot, flows through it from the pull-up stack. The first driver has both devices off meanwhile, and
+its complement holds its level on its load.
 
 The first PMOS of each NOR's pull-up stack is gated by ENB, which is static
 while the clock runs, and is 3 um long. It limits the current that charges
@@ -73,7 +85,7 @@ The ports are listed below in the order of the schematic and the layout.
 =========
 
 The sizes below are those of ``cells/phase_gen/phase_gen.params.tcl``, which
-both the schematic and the layout script read. The cell holds 24
+both the schematic and the layout script read. The cell holds 26
 transistors and two resistors.
 
 .. list-table::
@@ -85,8 +97,8 @@ transistors and two resistors.
    * - Input inverters (CLK, EN)
      - 0.42 / 0.15
      - 0.42 / 0.25
-   * - NOR, three inputs
-     - 0.42 / 0.15, three in parallel
+   * - NOR, three inputs, and the hold device
+     - 0.42 / 0.15, four in parallel
      - 0.42 / 3.0 (ENB), 0.42 / 0.25 (other phase), 0.42 / 0.25 (clock), in series from VDD
    * - First driver, gates split across the resistor
      - 0.42 / 0.15
@@ -95,10 +107,11 @@ transistors and two resistors.
      - 0.42 / 0.15
      - 0.42 / 0.25
 
-Each path also holds two res_xhigh_po_0p35 segments of 30 um in series,
-about 440 kOhm in all at tt and 27 C, 510 kOhm at ss_cold and 380 kOhm at
-ff_hot. The schematic draws each path's resistor as one device of the total
-length; the layout folds it in two segments, and LVS merges them.
+Each path also holds two res_xhigh_po_0p35 segments of 22 um in series,
+324 kOhm in all at tt, 373 kOhm at ss_cold and 275 kOhm at ff_hot, by an
+ngspice operating point of the pair at each corner. The schematic draws
+each path's resistor as one device of the total length; the layout folds it
+in two segments, and LVS merges them.
 
 ``fumsizer clock`` writes the parameter file. Every transistor is at the
 least width, and the long ENB PMOS at 3 um, because each extra micrometre of
@@ -107,15 +120,23 @@ phase table ``fumsizer/data/phase_sky130.tsv``, which ``fumsizer
 calibrate-clock`` writes from the phases testbench run on the schematic
 netlist at 22, 26, 30, 34 and 38 um and at each corner. The schematic has no
 junction areas and no wiring, so the tool scales the table's non-overlap by
-1.556 and its switched capacitance by 1.629, the ratios of the extracted
-cell to the schematic at ff_hot with 30 um segments. It takes the shortest
-segment whose scaled non-overlap at ff_hot reaches 2.35 ns, which keeps 30
-mismatch samples above 2 ns, and whose scaled switched capacitance stays
-within the 40 fF line at every corner. That is 30 um, predicted at 2.41 ns
-and 35.2 fF at ff_hot, 3.16 ns and 31.0 fF at tt, and 5.19 ns and 26.6 fF
-at ss_cold. The two ratios come from this cell as drawn, so the prediction
-at ff_hot equals the measurement there by construction; at tt and ss_cold
-it lies 0.5 ns and 1.5 ns below the measured non-overlap.
+1.734 and its switched capacitance by 1.498. These are the ratios of the
+extracted cell to the schematic at ff_hot, both with the hold devices and
+30 um segments, from ``signoff sim signoff/harvester.toml phases --corner
+tt,ss_cold,ff_hot --samples 0`` on that cell, 2.982 ns and 39.27 fF, over
+the table's 1.719 ns and 26.21 fF at 30 um. The
+tool takes the shortest segment whose scaled non-overlap at ff_hot reaches
+2.35 ns, which keeps 30 mismatch samples above 2 ns, and whose scaled
+switched capacitance stays within the 40 fF line at every corner. That is
+22 um, predicted at 2.39 ns and 33.6 fF at ff_hot, 3.25 ns and 26.2 fF at
+tt, and 5.43 ns and 24.6 fF at ss_cold.
+
+The prediction of non-overlap lies within 0.2 ns of the measurement at
+ff_hot (section 5), but the prediction of switched capacitance lies 4.4 fF
+below it. The table's switched capacitance carries the testbench's error of
+up to 3 fF from integrating the supply charge on a 0.5 ns step, and its
+30 um row, from which the ratio is taken, reads 26.2 fF between 22.4 fF at
+26 um and 20.1 fF at 34 um. This stands on ``fumsizer:clock_model``.
 
 4 Operation
 ===========
@@ -147,16 +168,16 @@ whatever CLK does.
 5 Results
 =========
 
-The figures below come from ``signoff run -j 4 signoff/harvester.toml`` and
-``signoff sim signoff/harvester.toml phases --corner tt,ss_cold,ff_hot
---samples 0``, run on the extracted layout of the uncommitted working tree
-on top of commit c882ccd. Commit d2ddc1f holds the phase_gen sources of
-that run unchanged, with the parameter file as fumsizer clock writes it,
-and the later runs named below used those sources. The phases testbench
-drives CLK at 1 MHz, loads each of the four phase nets with 20 fF, skips
-three clock periods after EN rises and measures six. Non-overlap is given
-over 30 mismatch samples at each corner, and energy and switched
-capacitance at the corner without mismatch.
+The figures below come from run I of ``doc/cost.rst``, ``signoff run -j 8
+signoff/harvester.toml`` on the extracted layout of the working tree on top
+of commit 1c37255, whose phase_gen sources the commit after it holds
+unchanged. The phases testbench drives CLK at 1 MHz, loads each of the four
+phase nets with 20 fF, skips three clock periods after EN rises and
+measures six. Non-overlap is given over 30 mismatch samples at each corner,
+and energy and switched capacitance at the corner without mismatch. The
+start figures come from the phases_start testbench described below; its
+runs without mismatch come from ``signoff sim signoff/harvester.toml
+phases_start --corner tt,ss_cold,ff_hot --samples 0`` on the same sources.
 
 .. list-table::
    :header-rows: 1
@@ -165,68 +186,93 @@ capacitance at the corner without mismatch.
      - t_nov, least of 30 (ns)
      - t_nov, greatest of 30 (ns)
      - t_nov without mismatch (ns)
+     - Start from EN, least of 30 (ns)
+     - Start from EN without mismatch (ns)
      - Energy per cycle (fJ)
      - Switched capacitance beyond the load (fF)
    * - tt
-     - 3.22
-     - 4.04
-     - 3.64
-     - 368
-     - 33.6
+     - 3.46
+     - 3.96
+     - 3.88
+     - not run
+     - 2.61
+     - 377
+     - 36.4
    * - ss_cold
-     - 5.97
-     - 7.39
-     - 6.70
-     - 288
-     - 32.6
+     - 6.58
+     - 7.50
+     - 7.34
+     - not run
+     - 7.31
+     - 299
+     - 36.7
    * - ff_hot
-     - 2.16
-     - 2.63
-     - 2.42
-     - 438
-     - 35.2
+     - 2.28
+     - 2.60
+     - 2.58
+     - 1.74
+     - 1.93
+     - 449
+     - 38.0
 
-The locked row t_nov of at least 1 ns is met at every corner and sample,
-and the target of 2 to 4 ns at ff_hot is met in every sample. The project
-row phase_gen_line holds the switched capacitance to the cell's 40 fF line
-of the quiescent budget and is met at every corner, with 4.8 fF to spare at
-ff_hot. The stretch row phase_gen_switched, at 20 fF, is missed.
+The locked row t_nov of at least 1 ns is met at every corner and sample at
+1 MHz, and the target of 2 to 4 ns at ff_hot is met in every sample. The
+project row phase_gen_line holds the switched capacitance to the cell's
+40 fF line of the quiescent budget and is met at every corner, with 2.0 fF
+to spare at ff_hot. The stretch row phase_gen_switched, at 20 fF, is missed.
 
 The testbench integrates the supply current over the points of a 0.5 ns
-output step, which errs on this cell by up to 3 fF either way. The
-testbench's decks, run by hand in ngspice on the same extraction with a
-50 ps step and the supply charge integrated in a capacitor, give 36.0 fF at
-ff_hot, 33.6 fF at tt and 33.4 fF at ss_cold. Five mismatch samples at
-ff_hot, the two lowest and the three highest of the sign-off run at 33.7 to
-39.0 fF, read 35.2 to 36.7 fF that way. The cell therefore sits about 4 fF
-below its line at ff_hot, whichever figure is taken.
+output step, which errs on this cell by up to 3 fF either way. The same
+decks of run I, run by hand in ngspice with a 20 ps step, give 36.9 fF at
+tt, 36.5 fF at ss_cold and 39.8 fF at ff_hot. By that figure the cell sits
+0.2 fF below its line at ff_hot. The cell as drawn before the hold
+devices, with 30 um segments, gave 36.0 fF at ff_hot by the same hand run,
+so the hold devices and their two lines between the rows cost about 3.8 fF.
 
 The project row t_nov_loaded runs the same testbench with 62.5 fF on each
-phase net at each corner without mismatch. Non-overlap read 4.55 ns at tt,
-8.11 ns at ss_cold and 3.09 ns at ff_hot, so a heavier load lengthens the
+phase net at each corner without mismatch. Non-overlap read 4.76 ns at tt,
+8.72 ns at ss_cold and 3.22 ns at ff_hot, so a heavier load lengthens the
 gap rather than closing it.
 
-The margin of 1.2 ns over the 1 ns limit at ff_hot, least of 30, is what
-the multiplexers, switch drivers and bootstrap cells of the switch matrix
-may take before the switch gates. Non-overlap at the switch gates is
-measured once those cells exist.
+The phases_start testbench joins the extracted ring_osc and phase_gen as
+the block joins them, raises EN through a minimum inverter with a 2 ns
+edge while VDD is present, holds the ring at code 29 and loads each phase
+net with 20 fF. It records 2 us from the EN edge with steps of 0.1 ns or
+less. Its figure is the least gap over that record, by the definition of
+section 4, with a pulse that the clock ended after its complement fell and
+before its true net rose counted as on while its complement was low. The
+record must end with a CLK period of 50 ns or more, so that the start-up
+burst is over. The project row t_nov_start holds the figure at 1 ns or more
+over 30 mismatch samples at ff_hot, where the burst runs fastest against the
+cell's own delay. In run I the shortest CLK half period of the burst was
+4.44 to 5.25 ns over the samples at ff_hot, and up to 5 pulses were cut
+short in a sample. Without mismatch the shortest half period was 6.81 ns at
+tt and 13.5 ns at ss_cold. At code 31, the fastest code, the testbench
+without mismatch gave 1.93 ns at ff_hot with a shortest half period of
+4.12 ns, by the same command with every code bit high.
 
-The same testbench on the schematic netlist, which carries no wiring and no
-junction areas, gives 21.3 fF and 1.32 ns at ff_hot, 19.1 fF at tt and
-16.8 fF at ss_cold (``signoff sim -j 4 signoff/harvester.toml phases
---corner tt,ss_cold,ff_hot --schematic --samples 0`` on the same
-sources). The layout therefore adds about 14 fF and 1.1 ns at ff_hot in wiring
-and junctions. Each resistor head, 2.16 um of contacted poly, reads 0.36 fF
-in the extraction, which is why the resistor is folded once only.
+The row t_nov_start is met. Before the hold devices the same testbench, with
+a 3 us record on the cells of commit 8c8e4f1, gave 0.74 ns at ff_hot, least
+of 30 samples, 1.16 ns without mismatch at ff_hot and 2.14 ns at tt. A
+cut-short pulse still lasts as long as its complement dips, which the
+switches that the phases drive will see as a short conduction, but the
+other phase now waits for it.
+
+The least non-overlap at ff_hot leaves 1.28 ns over the 1 ns limit at
+1 MHz and 0.74 ns at start. That is what the multiplexers, switch drivers
+and bootstrap cells of the switch matrix may take before the switch gates,
+where non-overlap is measured once those cells exist.
 
 6 Crossing conditions
 =====================
 
 The phases testbench ran once at each crossing condition without mismatch,
-with the phases line of ``make crossings``, ``signoff sim -j 4
-signoff/crossings.toml phases`` at the nine crossings, on the same
-sources; its output is kept in ``build/crossings/phases.txt``. Every crossing
-meets the 1 ns limit and the 40 fF line, as the table below shows.
+with the phases line of ``make crossings``, ``signoff sim -j 8
+signoff/crossings.toml phases`` at the nine crossings, on the sources of
+run I. Every crossing meets the 1 ns limit. The 40 fF line is met at every
+crossing but ff_hot_passives_high, where the cell switches 40.1 fF against
+37.4 fF before the hold devices. That miss stands on
+``fumsizer:crossing_phase_gen_line``. The table below gives each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -237,40 +283,40 @@ meets the 1 ns limit and the 40 fF line, as the table below shows.
      - Switched capacitance (fF)
    * - ss_hot_low
      - ss, 1.60 V, 85 C, typical
-     - 5.72
-     - 34.9
+     - 6.29
+     - 37.1
    * - ff_cold_high
      - ff, 1.95 V, -40 C, typical
-     - 2.71
-     - 32.2
+     - 2.84
+     - 35.2
    * - ff_hot_low
      - ff, 1.60 V, 85 C, typical
-     - 3.88
-     - 33.7
+     - 4.23
+     - 37.7
    * - sf_typical
      - sf, 1.80 V, 27 C, typical
-     - 3.51
-     - 32.4
+     - 3.84
+     - 34.9
    * - fs_typical
      - fs, 1.80 V, 27 C, typical
-     - 3.93
-     - 35.4
+     - 4.11
+     - 36.9
    * - ss_cold_passives_low
      - ss, 1.60 V, -40 C, low
-     - 5.76
-     - 31.4
+     - 6.64
+     - 34.5
    * - ff_hot_passives_high
      - ff, 1.95 V, 85 C, high
-     - 2.98
-     - 37.4
+     - 3.02
+     - 40.1
    * - tt_passives_high
      - tt, 1.80 V, 27 C, high
-     - 3.99
-     - 34.8
+     - 4.17
+     - 36.2
    * - tt_passives_low
      - tt, 1.80 V, 27 C, low
-     - 3.32
-     - 32.6
+     - 3.64
+     - 35.9
 
 7 Planted fault
 ===============
@@ -278,13 +324,14 @@ meets the 1 ns limit and the 40 fF line, as the table below shows.
 The fault ``nov_bypass`` removes the delay stage of both paths in schematic
 and layout. It joins each NOR's two outputs, which shorts the resistor and
 feeds both gates of the first driver from the NOR output, and it gives the
-first PMOS of each pull-up stack the standard length of 0.25 um. In the
-sign-off run of section 5, non-overlap fell below 1 ns in 34 of the 90
-samples, least 0.64 ns at ff_hot, so spec:t_nov failed and the fault was
-caught. The table below splits the same figures by corner; it comes from
-``signoff sim -j 4 signoff/harvester.toml phases --corner tt,ss_cold,ff_hot
---samples 30`` on a copy of the same sources with the patch applied, which
-gave the sign-off run's least value and count again.
+first PMOS of each pull-up stack the standard length of 0.25 um. The hold
+devices stay, since they are not part of the delay stage. In run I,
+non-overlap fell below 1 ns in 30 of the 90 samples, least 0.74 ns at
+ff_hot, so spec:t_nov failed and the fault was caught. The table below
+splits the same figures by corner; it comes from ``signoff sim -j 6
+signoff/harvester.toml phases --corner tt,ss_cold,ff_hot --samples 30`` on a
+copy of the same sources with the patch applied, which gave run I's least
+value and count again.
 
 .. list-table::
    :header-rows: 1
@@ -293,14 +340,14 @@ gave the sign-off run's least value and count again.
      - t_nov, least of 30 (ns)
      - t_nov, greatest of 30 (ns)
    * - tt
-     - 0.96
-     - 1.19
+     - 1.11
+     - 1.31
    * - ss_cold
-     - 1.88
-     - 2.34
+     - 2.11
+     - 2.67
    * - ff_hot
-     - 0.64
-     - 0.75
+     - 0.74
+     - 0.85
 
 8 Layout
 ========
@@ -315,14 +362,21 @@ input inverter comes first, then the NOR, whose 3 um PMOS reaches back
 towards the inverter, then the two drivers. Gates are contacted at two levels
 between the diffusions, so that the first driver's two gates and the NOR's
 staggered inputs fit one above the other, and the local connections are in
-li, with the NOR's NMOS drains joined on metal1. The clock inverter reaches
-its NOR input on metal1 over the PMOS stack.
+li, with the NOR's NMOS drains joined on metal1. The hold device is a
+fourth gate on the NOR's NMOS diffusion, beyond the clock input and
+contacted at the low level, so that diffusion carries three drain contacts
+and two source contacts, while the PMOS stack ends at the clock input. The
+clock inverter reaches its NOR input on metal1 over the PMOS stack.
+
+Each path's pull-up output reaches the other row's hold gate on one metal2
+line, straight across the rows from the hold gate and then along to the
+pull-up output's own contact.
 
 ENB, which is static, and CLK, whose charge the clock's own driver
 supplies, run on metal3 in a channel at each end of the rows and over the
-outer VSS rails, where they cross no phase net. Each path's two resistor segments lie in two rows beyond its VSS
-rail, joined at their right-hand heads, and both ends land at the left-hand
+outer VSS rails, where they cross no phase net. Each path's two resistor
+segments lie in two rows beyond its VSS rail, joined at their right-hand heads, and both ends land at the left-hand
 heads under the NOR outputs that they connect to. The pull-down output,
 whose capacitance adds to the delay, takes the outer row. The cell is
-41.4 um by 11.6 um, 478.5 um2. It is clean in the KLayout deck and in
+33.4 um by 11.6 um, 386.1 um2 by the area figure of run I. It is clean in the KLayout deck and in
 Magic's full rules, and matches its schematic in LVS.

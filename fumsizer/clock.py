@@ -517,8 +517,8 @@ NOV_FLOOR_NS    = 2.35         # least chosen; 30 mismatch samples reach 0.25 ns
 # The schematic netlist has no junction areas and no wiring. Non-overlap and
 # switched capacitance of the extracted cell over those of the schematic, at
 # ff_hot with two 30 um segments, scale every row of the table.
-LAYOUT_NOV      = 2.41 / 1.549
-LAYOUT_SWITCHED = 35.2 / 21.605
+LAYOUT_NOV      = 2.982 / 1.7194
+LAYOUT_SWITCHED = 39.27 / 26.207
 DELAY_LENGTHS   = (22.0, 26.0, 30.0, 34.0, 38.0)
 PHASE_BENCH     = Path(__file__).resolve().parents[1] / "benches" / "phases.sp"
 PHASE_SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / "phase_gen" / "phase_gen.sch"

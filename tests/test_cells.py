@@ -13,7 +13,7 @@ from fumsizer.cells import CellError, device_lengths, read_parameters, short_pmo
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 PHASE_GEN = ROOT / "cells" / "phase_gen" / "phase_gen.sch"
-PHASE_GEN_DEVICES = 24
+PHASE_GEN_DEVICES = 26
 
 PARAMETERS = ROOT / "cells" / "phase_gen" / "phase_gen.params.tcl"
 

@@ -174,24 +174,28 @@ proc split_inverter {x nw nl pw pl} {
     return [list [expr {$x - $e}] [expr {$x + $e}]]
 }
 
-# Three-input NOR: parallel NMOS on one diffusion, drains joined on metal1,
-# and the PMOS stack on one diffusion from VDD at the left to the output.
-# The two outputs stay apart; the delay resistor joins them. Gate g1 is
-# contacted at the low level, g2 at the high level, g3 at the low. The
-# first PMOS is first_l long and grows to the left of its NMOS.
+# Three-input NOR with a fourth NMOS, the hold device, beyond its third
+# gate. The NMOS share one diffusion, drains joined on metal1, and the PMOS
+# stack runs on one diffusion from VDD at the left to the pull-up output,
+# which ends at the third gate. The two outputs stay apart; the delay
+# resistor joins them. Gates g1 and g3 and the hold gate are contacted at
+# the low level and g2 at the high level. The first PMOS is first_l long
+# and grows to the left of its NMOS.
 proc nor3 {x1 pitch nw pw nl pl first_l out_edge} {
     global n_bottom p_bottom y_low y_high
     set e  [edge $nl $pl]
     set xs [list $x1 [expr {$x1 + $pitch}] [expr {$x1 + 2 * $pitch}]]
     set x3 [lindex $xs 2]
+    set x4 [expr {$x3 + $pitch}]
     set n_left    [expr {$x1 - $e - 0.145}]
     set vdd_left  [expr {$x1 + $pl / 2.0 - $first_l - 0.145}]
     set p_left    [expr {$vdd_left - 0.145}]
-    set right     [expr {$x3 + $out_edge + 0.145}]
+    set p_right   [expr {$x3 + $out_edge + 0.145}]
+    set n_right   [expr {$x4 + $out_edge + 0.145}]
 
     # Diffusions and channels
-    r ndiff $n_left $n_bottom $right [expr {$n_bottom + $nw}]
-    r pdiff $p_left $p_bottom $right [expr {$p_bottom + $pw}]
+    r ndiff $n_left $n_bottom $n_right [expr {$n_bottom + $nw}]
+    r pdiff $p_left $p_bottom $p_right [expr {$p_bottom + $pw}]
     foreach x $xs l [list $first_l $pl $pl] {
         set p1 [expr {$x + $pl / 2.0 - $l}]
         set p2 [expr {$x + $pl / 2.0}]
@@ -202,34 +206,40 @@ proc nor3 {x1 pitch nw pw nl pl first_l out_edge} {
         r poly $p1 [expr {$p_bottom - 0.13}] $p2 $p_bottom
         r poly $p1 [expr {$p_bottom + $pw}] $p2 [expr {$p_bottom + $pw + 0.13}]
     }
+    r nmos [expr {$x4 - $nl / 2.0}] $n_bottom [expr {$x4 + $nl / 2.0}] [expr {$n_bottom + $nw}]
+    r poly [expr {$x4 - $nl / 2.0}] [expr {$n_bottom - 0.13}] [expr {$x4 + $nl / 2.0}] $n_bottom
+    r poly [expr {$x4 - $nl / 2.0}] [expr {$n_bottom + $nw}] [expr {$x4 + $nl / 2.0}] $y_low
 
     # Pads, staggered so that neighbouring pads keep poly spacing; the
     # middle line is filled from its pad to the PMOS to leave no notch
-    foreach x $xs y [list $y_low $y_high $y_low] {
+    foreach x [list {*}$xs $x4] y [list $y_low $y_high $y_low $y_low] {
         pad $x $y
     }
     set x2 [lindex $xs 1]
     r poly [expr {$x2 - 0.135}] $y_high [expr {$x2 + 0.135}] [expr {$p_bottom - 0.13}]
 
-    # NMOS contacts: VSS, output, VSS, output
+    # NMOS contacts: output, VSS, output, VSS, output
     set mid12 [expr {$x1 + $pitch / 2.0}]
     set mid23 [expr {$x1 + 1.5 * $pitch}]
-    set out   [expr {$x3 + $out_edge}]
-    foreach x [list [expr {$x1 - $e}] $mid12 $mid23 $out] {
+    set mid34 [expr {$x3 + $pitch / 2.0}]
+    set out_n [expr {$x4 + $out_edge}]
+    set out_p [expr {$x3 + $out_edge}]
+    foreach x [list [expr {$x1 - $e}] $mid12 $mid23 $mid34 $out_n] {
         contact_column n $x $n_bottom $nw
     }
-    strap_to_vss [expr {$x1 - $e}]
-    strap_to_vss $mid23
+    strap_to_vss $mid12
+    strap_to_vss $mid34
     set y_bus [expr {$n_bottom + $nw / 2.0}]
-    at mcon $mid12 $y_bus
-    at mcon $out $y_bus
-    r metal1 [expr {$mid12 - 0.14}] [expr {$y_bus - 0.16}] [expr {$out + 0.14}] [expr {$y_bus + 0.16}]
+    foreach x [list [expr {$x1 - $e}] $mid23 $out_n] {
+        at mcon $x $y_bus
+    }
+    r metal1 [expr {$x1 - $e - 0.14}] [expr {$y_bus - 0.16}] [expr {$out_n + 0.14}] [expr {$y_bus + 0.16}]
 
     # PMOS contacts at the ends of the stack
     contact_column p $vdd_left $p_bottom $pw
-    contact_column p $out $p_bottom $pw
+    contact_column p $out_p $p_bottom $pw
     strap_to_vdd $vdd_left [expr {$p_bottom + $pw}]
-    return [list {*}$xs $out]
+    return [list {*}$xs $x4 $out_n $out_p]
 }
 
 # ----------------------------------------------------------------------------
@@ -254,8 +264,10 @@ set nor_out    [expr {max($e_logic, 0.345)}]
 set channel     0.60
 set x(input)    [expr {$channel + $h_logic + 0.30}]
 set x(g1)       [expr {$x(input) + $h_logic + $gap_diff + ($p(nor_enb_l) - $lp / 2.0 + 0.29)}]
+set x(g2)       [expr {$x(g1) + $nor_pitch}]
 set x(g3)       [expr {$x(g1) + 2 * $nor_pitch}]
-set x(nor_out)  [expr {$x(g3) + $nor_out}]
+set x(hold)     [expr {$x(g3) + $nor_pitch}]
+set x(nor_out)  [expr {$x(hold) + $nor_out}]
 
 # Room between the NOR outputs and the first driver for the two resistor
 # ends, whose metal2 lines must clear each other's pads
@@ -270,7 +282,7 @@ set x(pullup)   [expr {$x(pulldown) + 0.50}]
 
 # Path B is path A turned end for end and slid along, so that each row's
 # second driver sits over or under the other row's second NOR input
-set mirror_x    [expr {$x(g1) + $nor_pitch + $x(driver2) + $e_logic}]
+set mirror_x    [expr {$x(g2) + $x(driver2) + $e_logic}]
 set logic_right $mirror_x
 
 # ----------------------------------------------------------------------------
@@ -287,8 +299,9 @@ proc path {side} {
     # Input inverter: CLK on path A, EN on path B
     lassign [inverter $x(input) $nw $ln $pw $lp $y_low] input_pad input_drain
 
-    # NOR: g1 ENB, g2 the other phase, g3 the clock
-    lassign [nor3 $x(g1) $nor_pitch $nw $p(nor_p_w) $ln $lp $p(nor_enb_l) $nor_out] g1 g2 g3 out
+    # NOR: g1 ENB, g2 the other phase, g3 the clock, and the hold gate,
+    # which takes the other path's pull-up output
+    lassign [nor3 $x(g1) $nor_pitch $nw $p(nor_p_w) $ln $lp $p(nor_enb_l) $nor_out] g1 g2 g3 hold out out_p
     if {$side eq "a"} {
         # Clock-bar on metal1 over the PMOS stack, down to g3
         set y_m1 [expr {$p_bottom + $p(logic_p_w) / 2.0}]
@@ -304,9 +317,9 @@ proc path {side} {
     # level and its PMOS gate the pull-up output at the high level.
     lassign [split_inverter $x(driver1) $p(driver_n_w) $ln $p(driver_p_w) $lp] driver1_pad driver1_drain
     r locali [expr {$out - 0.085}] [expr {$n_bottom + 0.1}] [expr {$out + 0.085}] $y_low
-    r locali [expr {$out - 0.085}] $y_high [expr {$out + 0.085}] [expr {$p_bottom + 0.1}]
+    r locali [expr {$out_p - 0.085}] $y_high [expr {$out_p + 0.085}] [expr {$p_bottom + 0.1}]
     jumper $out $driver1_pad $y_low
-    jumper $out $driver1_pad $y_high
+    jumper $out_p $driver1_pad $y_high
     set y_bus [expr {$n_bottom + $nw / 2.0}]
     r metal1 $out [expr {$y_bus - 0.16}] [expr {$x(pulldown) + 0.14}] [expr {$y_bus + 0.16}]
     at via1 $x(pulldown) $y_bus
@@ -320,6 +333,7 @@ proc path {side} {
 
     # Inputs reached from metal2 or metal3
     at stack $g2 $y_high
+    at stack $hold $y_low
     if {$side eq "a"} {
         at stack3 $input_pad $y_low
         at stack3 $g1 $y_low
@@ -335,6 +349,7 @@ proc path {side} {
         g1       [list [gx $g1] [gy $y_low]] \
         g2       [list [gx $g2] [gy $y_high]] \
         g3       [list [gx $g3] [gy $y_low]] \
+        hold     [list [gx $hold] [gy $y_low]] \
         pulldown [list [gx $x(pulldown)] [gy $y_bus]] \
         pullup  [list [gx $x(pullup)] [gy $y_high]] \
         comp     [list [gx $driver1_drain] [gy $y_low]] \
@@ -395,6 +410,14 @@ foreach from [list $b $a] to [list $a $b] {
     lassign [dict get $from phase] xp yp
     lassign [dict get $to g2] xg yg
     m2_path $xp $yp $xg $yg
+}
+
+# Each pull-up output across to the other row's hold gate, straight up or
+# down from the gate and along to the pull-up's own stack
+foreach from [list $b $a] to [list $a $b] {
+    lassign [dict get $from pullup] xu yu
+    lassign [dict get $to hold] xh yh
+    m2_path $xh $yh $xh $yu $xu $yu
 }
 
 # Clock and enable-bar on metal3 in the end channels and over the outer VSS

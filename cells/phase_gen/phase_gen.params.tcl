@@ -27,5 +27,5 @@ set phase_gen(driver_p_w)        0.42
 # Delay resistor between the NOR's pull-up and pull-down outputs, in
 # res_xhigh_po_0p35 segments in series; the layout folds them in rows and
 # needs an even count
-set phase_gen(delay_l)           30.0
+set phase_gen(delay_l)           22.0
 set phase_gen(delay_segments)    2

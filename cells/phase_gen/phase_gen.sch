@@ -39,6 +39,11 @@ C {lab_pin.sym} 780 70 0 1 {name=l25 sig_type=std_logic lab=A1N}
 C {lab_pin.sym} 740 100 0 0 {name=l26 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 780 130 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 100 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 920 100 0 0 {name=MN5 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(logic_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 70 0 1 {name=l141 sig_type=std_logic lab=A1N}
+C {lab_pin.sym} 900 100 0 0 {name=l142 sig_type=std_logic lab=B1P}
+C {lab_pin.sym} 940 130 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 100 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -100 0 0 {name=MP2 L="tcleval($::phase_gen(nor_enb_l))" W="tcleval($::phase_gen(nor_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -130 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -100 0 0 {name=l30 sig_type=std_logic lab=ENB}
@@ -93,6 +98,11 @@ C {lab_pin.sym} 2320 70 0 1 {name=l87 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 2280 100 0 0 {name=l88 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2320 130 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 100 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 100 0 0 {name=MN12 L="tcleval($::phase_gen(n_l))" W="tcleval($::phase_gen(logic_n_w))" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 70 0 1 {name=l145 sig_type=std_logic lab=B1N}
+C {lab_pin.sym} 2440 100 0 0 {name=l146 sig_type=std_logic lab=A1P}
+C {lab_pin.sym} 2480 130 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2480 100 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 -100 0 0 {name=MP9 L="tcleval($::phase_gen(nor_enb_l))" W="tcleval($::phase_gen(nor_p_w))" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 -130 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1960 -100 0 0 {name=l92 sig_type=std_logic lab=ENB}
