@@ -194,10 +194,13 @@ The plan budgets 8 core-minutes for the 90 runs of the phases row, which run
 C takes 8.8 core-minutes for, with its three nominal runs included. pytest
 takes under one core-minute of its budget of 3 in run E. The plan books 18
 core-minutes for harvest, quiescent, restart and osc together, and the osc
-testbenches alone take about 117 in run H, so on a machine of 2 cores the
-whole ``signoff run`` took about 65 minutes, over the 60 minutes of CI,
-before the row t_nov_start. Its 30 runs add about 50 core-minutes, so run I
-took 175 core-minutes, about 88 minutes on 2 cores. The
-cuts that remain are a start of the bias lines closer to their operating
-point, so that fewer periods are skipped, fewer steps to a period, and a
-start run of 1 ms once the reference is shown to settle within it.
+testbenches alone take about 117 in run H. Before the row t_nov_start the
+whole ``signoff run`` would therefore take about 65 minutes on a machine of
+2 cores, over the 60 minutes of CI. The 30 runs of that row add about 50
+core-minutes, and run I took 175 core-minutes, which is about 88 minutes on
+2 cores by core-minutes alone; no run on 2 cores was made. The cuts that
+remain are a start of the bias lines closer to their operating point, so
+that fewer periods are skipped, fewer steps to a period, a start run of
+1 ms once the reference is shown to settle within it, and a shorter
+phases_start record if the burst is shown to end sooner at ff_hot in every
+sample.

@@ -204,14 +204,20 @@ def _gaps(on, other_on, other_off, span, period, name, other):
     return np.array(gaps)
 
 
-def measure(time, ph1, ph1b, ph2, ph2b, vdd, min_cycles=3, max_spread=0.01):
-    """Non-overlap figures of the waveforms (SI units in, ns out)."""
+def checked_waveforms(time, waves, names, vdd):
+    """Time and waveforms as float arrays, each net reaching VDD at its top.
+
+    Refuses a supply that is not a positive number, waveforms of other shape
+    or length than time, fewer than two samples, a non-finite value, time
+    that does not increase, and a net whose greatest sample lies more than
+    LEVEL_TOLERANCE of VDD from it.
+    """
     t = np.asarray(time, dtype=float)
-    nets = [np.asarray(v, dtype=float) for v in (ph1, ph1b, ph2, ph2b)]
+    nets = [np.asarray(v, dtype=float) for v in waves]
     if not (np.isfinite(vdd) and vdd > 0):
         raise PhaseError(f"vdd must be a positive number of volts, got {vdd}")
     if t.ndim != 1 or any(v.shape != t.shape for v in nets):
-        raise PhaseError("time and the four waveforms must be 1-D and of one length")
+        raise PhaseError(f"time and the {len(nets)} waveforms must be 1-D and of one length")
     if len(t) < 2:
         raise PhaseError(f"{len(t)} sample(s), at least two are needed")
     if not (np.all(np.isfinite(t)) and all(np.all(np.isfinite(v)) for v in nets)):
@@ -221,11 +227,17 @@ def measure(time, ph1, ph1b, ph2, ph2b, vdd, min_cycles=3, max_spread=0.01):
         raise PhaseError(f"time not increasing at sample {k + 2} ({float(t[k + 1]):.9g} s)")
 
     # High level of each net
-    for name, v in zip(COLUMNS[1:], nets):
+    for name, v in zip(names, nets):
         top = float(v.max())
         if abs(top - vdd) > LEVEL_TOLERANCE * vdd:
             raise PhaseError(f"{name} reaches {top:.4g} V at most, more than "
                              f"{LEVEL_TOLERANCE:.0%} from VDD = {vdd:g} V")
+    return t, nets
+
+
+def measure(time, ph1, ph1b, ph2, ph2b, vdd, min_cycles=3, max_spread=0.01):
+    """Non-overlap figures of the waveforms (SI units in, ns out)."""
+    t, nets = checked_waveforms(time, (ph1, ph1b, ph2, ph2b), COLUMNS[1:], vdd)
 
     # Period
     level = vdd / 2

@@ -32,7 +32,7 @@ import click
 import numpy as np
 
 from fumsizer.measure.osc import OscError, read_record
-from fumsizer.measure.phases import LEVEL_TOLERANCE, PhaseError, crossings, parse_vdd
+from fumsizer.measure.phases import LEVEL_TOLERANCE, PhaseError, checked_waveforms, crossings, parse_vdd
 
 COLUMNS = ("time", "v(ph1)", "v(ph1b)", "v(ph2)", "v(ph2b)", "v(clk)")
 
@@ -107,30 +107,11 @@ def gaps(on, other_on, other_off, end_of_record):
 
 def measure(time, ph1, ph1b, ph2, ph2b, clk, vdd, settled_period, min_gaps=3):
     """Non-overlap figures of a start record (SI units in, ns out)."""
-    t = np.asarray(time, dtype=float)
-    nets = [np.asarray(v, dtype=float) for v in (ph1, ph1b, ph2, ph2b, clk)]
-    if not (np.isfinite(vdd) and vdd > 0):
-        raise PhaseError(f"vdd must be a positive number of volts, got {vdd}")
     if not (np.isfinite(settled_period) and settled_period > 0):
         raise PhaseError(f"settled period must be a positive, finite time, got {settled_period}")
     if min_gaps < 1:
         raise PhaseError(f"at least one gap of each transition must be asked for, got {min_gaps}")
-    if t.ndim != 1 or any(v.shape != t.shape for v in nets):
-        raise PhaseError("time and the five waveforms must be 1-D and of one length")
-    if len(t) < 2:
-        raise PhaseError(f"{len(t)} sample(s), at least two are needed")
-    if not (np.all(np.isfinite(t)) and all(np.all(np.isfinite(v)) for v in nets)):
-        raise PhaseError("non-finite value in the waveforms")
-    if not np.all(np.diff(t) > 0):
-        k = int(np.argmin(np.diff(t) > 0))
-        raise PhaseError(f"time not increasing at sample {k + 2} ({float(t[k + 1]):.9g} s)")
-
-    # High level of each net
-    for name, v in zip(COLUMNS[1:], nets):
-        top = float(v.max())
-        if abs(top - vdd) > LEVEL_TOLERANCE * vdd:
-            raise PhaseError(f"{name} reaches {top:.4g} V at most, more than "
-                             f"{LEVEL_TOLERANCE:.0%} from VDD = {vdd:g} V")
+    t, nets = checked_waveforms(time, (ph1, ph1b, ph2, ph2b, clk), COLUMNS[1:], vdd)
 
     # Clock, which must have slowed by the end
     level = vdd / 2
