@@ -339,10 +339,10 @@ figures.
        The measured lines stand on ``fumsizer:budget_lines``, and P_Q on
        ``harvester:spec:p_q``.
 
-5 Findings of the testbenches
-=============================
+5 Findings after the reviews
+============================
 
-The finding below came from a testbench after the reviews.
+The findings below came after the reviews.
 
 .. list-table::
    :header-rows: 1
@@ -360,3 +360,9 @@ The finding below came from a testbench after the reviews.
      - A hold device on each delay node, gated by the other path's pull-up
        output.
      - Row ``t_nov_start``, 30 samples at ff_hot.
+   * - B2
+     - ring_osc's datasheet omitted that EN must be low while VDD rises;
+       with EN high through the ramp the ring does not start.
+     - low
+     - The EN row and section 7 state the start condition.
+     - osc_start ramps VDD with EN low.

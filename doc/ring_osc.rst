@@ -63,7 +63,7 @@ The ports are listed below in the order of the schematic and the layout.
      - Description
    * - EN
      - input
-     - Enable; low stops the ring with every node at a rail and the reference off
+     - Enable; low stops the ring with every node at a rail and the reference off. Must be low while VDD rises. Raise it only once VDD has settled.
    * - OSC[4:0]
      - input
      - Frequency code; OSC[4:2] is the coarse part and OSC[1:0] the fine part of one binary bank
@@ -521,6 +521,11 @@ optimistic, and pending row fumsizer:clock_model holds this.
 
 7 Start and shutdown
 ====================
+
+The start testbench ramps VDD from zero to its corner's value in 10 us with
+EN low, and raises EN at 20 us, 10 us after the ramp has ended. With EN tied
+to VDD through the supply ramp, the start-up node is never precharged and
+the ring fails to start.
 
 In run H, the start testbench, 2 ms from zero at code 0, recorded a steady
 clock at 0.191 MHz at tt and at 0.229 MHz at ff_hot, over its last 40 us.
