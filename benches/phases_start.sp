@@ -5,7 +5,8 @@
 * The two cells are joined as the block joins them, so phase_gen sees the
 * clock that the ring makes while its reference settles after EN rises.
 * VDD is present from the start and EN is low at the operating point, so
-* the run begins from the parked state that a restart leaves.
+* the run begins from the parked state that a long EN low leaves. A short
+* EN low pulse leaves the bias lines partly charged, which is not run here.
 
 .param cload   = 20f
 .param enable  = 100n

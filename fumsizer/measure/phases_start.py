@@ -68,9 +68,9 @@ def pulses(t, true, comp, level, net):
 
     active = [False, False]
     starts, ends = [], []
-    for time, net, state in events:
+    for time, which, state in events:
         was_on = active[0] or active[1]
-        active[net] = state
+        active[which] = state
         now_on = active[0] or active[1]
         if now_on and not was_on:
             starts.append(time)
